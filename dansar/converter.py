@@ -1,0 +1,217 @@
+"""The whole converter in one ngspice session: trim frames, plate steps and conversions."""
+
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+from typing import Optional, Sequence
+
+from dansar import measure
+from dansar.session import Session, SessionError
+
+PERIOD = 625e-9
+HALF = 312.5e-9
+CONVERSION_CYCLES = 16
+RESULT_CYCLE = 12
+OFFSET_SELECT = 7
+TRIM_SWITCH_CYCLE = 3
+LONGEST_TRIM_FRAME = 8
+SETTLE = 2e-6
+
+
+def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
+    """The session's deck. Pins are plain DC sources, so that alter can change them."""
+    pins = [f"trim{i}" for i in range(24, -1, -1)]
+    pins += ["cal_en", "cal_bit2", "cal_bit1", "cal_bit0", "cal_dir"]
+    pins += [f"cal_count{i}" for i in range(6, -1, -1)]
+    codes = [f"code{i}" for i in range(9, -1, -1)]
+    lines = [
+        "DANSAR trim and DC conversion session",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'spice' / 'dansar.spice'}",
+        '.model dansar_sequencer d_cosim simulation="ivlng" sim_args=["./dansar_cosim.vvp"] delay=1n',
+        "",
+        "* XSPICE would cut trtol to 1 for the whole circuit, which triples the time steps at",
+        "* every clock edge; the bridges' events are breakpoints anyway.",
+        ".options xtrtol=7 klu",
+        "",
+        "* supplies, reference and input through their source impedances",
+        "vddq vdda_s 0 {vdd}",
+        "rdda vdda_s vdda 1",
+        "vddd vddd 0 {vdd}",
+        "vrefs vrefs 0 {vref}",
+        "rref vrefs vref 1k",
+        "vinps vinps 0 dc 0.5",
+        "vinns vinns 0 dc 0.5",
+        "rinp vinps vinp 1k",
+        "rinn vinns vinn 1k",
+        "vclk clks 0 pulse(0 {vdd} 0 1n 1n 311.5n 625n)",
+        "rclk clks clk 50",
+        "",
+        "* logic pins",
+        "vrst_n rst_n 0 dc 0",
+    ]
+    lines += [f"v{pin} {pin} 0 dc 0" for pin in pins]
+    lines += [
+        "",
+        "xdut vinp vinn vref vdda 0 vddd 0 clk rst_n",
+        "+ " + " ".join(pins),
+        "+ " + " ".join(codes) + " valid cal_out dansar",
+        "",
+        ".save v(cal_out) v(xdut.comp_en) v(xdut.topmp) v(xdut.topmn) "
+        + " ".join(f"v({c})" for c in codes),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Converter:
+    """Drives the converter deck through trim frames and conversions."""
+
+    def __init__(self, workdir: Path, header: str, netlist: str, root: Path,
+                 vdd: float, vref: float, timeout_s: float = 900.0):
+        self.vdd = vdd
+        self.vref = vref
+        self.started = False
+        self.counts = [0, 0, 0, 0, 0]
+        self.frames: list[str] = []
+        image = root / "build" / "rtl" / "dansar_cosim.vvp"
+        if not image.is_file():
+            raise SessionError(f"missing {image}: build the sequencer first (make rtl)")
+        link = workdir / "dansar_cosim.vvp"
+        if link.exists() or link.is_symlink():
+            link.unlink()
+        link.symlink_to(image.resolve())
+        (workdir / "converter.sp").write_text(deck(header, netlist, root, vdd, vref))
+        self.session = Session(workdir, log=workdir / "session.log", timeout_s=timeout_s)
+        self.session.command("source converter.sp")
+
+    def close(self) -> None:
+        self.session.close()
+
+    # transient control
+    def run_until(self, when: float, condition: Optional[str] = None) -> float:
+        stops = ["delete all", f"stop when time > {when:.12g}"]
+        if condition:
+            stops.append(f"stop when {condition}")
+        if self.started:
+            self.session.command(*stops, "resume")
+        else:
+            self.session.command(*stops, "tran 10n 20m 0 50n")
+            self.started = True
+        return self.session.now()
+
+    def now(self) -> float:
+        return self.session.now() if self.started else 0.0
+
+    def set_pin(self, pin: str, high: bool) -> None:
+        self.session.command(f"alter v{pin} dc={self.vdd if high else 0.0}")
+
+    def set_word(self, prefix: str, value: int, width: int) -> None:
+        for bit in range(width):
+            self.set_pin(f"{prefix}{bit}", bool((value >> bit) & 1))
+
+    def write(self, counts: Sequence[int]) -> None:
+        """Sets the five trim counts, bit 5 first, as signed 5-bit pin fields."""
+        for index, count in enumerate(counts):
+            if not -16 <= count <= 15:
+                raise ValueError(f"count {count} of bit {5 + index} does not fit the pins")
+            field = count & 0x1F
+            for bit in range(5):
+                self.set_pin(f"trim{5 * index + bit}", bool((field >> bit) & 1))
+        self.counts = list(counts)
+
+    def set_input(self, vdiff: float) -> None:
+        self.session.command(f"alter vinps dc={0.5 + vdiff / 2:.9g}",
+                             f"alter vinns dc={0.5 - vdiff / 2:.9g}")
+
+    def _release(self) -> float:
+        """Releases reset; returns the rising edge that starts cycle 0."""
+        if not self.started:
+            # the sequencer's registers are unknown until a reset is seen, and the bias
+            # settles meanwhile
+            self.run_until(SETTLE)
+        self.set_pin("rst_n", True)
+        return math.ceil((self.now() + 20e-9) / PERIOD) * PERIOD
+
+    def _reset(self) -> None:
+        self.set_pin("rst_n", False)
+        self.run_until(self.now() + 20e-9)
+
+    # trim frames
+    def trim_frame(self, bit: Optional[int], direction: int, half_counts: int,
+                   plates: bool = False) -> tuple[int, Optional[float]]:
+        """One trim measurement; returns cal_out and, if asked, the plate step in volts."""
+        if not -64 <= half_counts <= 63:
+            raise ValueError(f"cal_count {half_counts} out of range")
+        self.set_pin("cal_en", True)
+        self.set_word("cal_bit", OFFSET_SELECT if bit is None else bit - 5, 3)
+        self.set_pin("cal_dir", bool(direction))
+        self.set_word("cal_count", half_counts & 0x7F, 7)
+        start = self._release()
+        strobe_rise = self.run_until(start + LONGEST_TRIM_FRAME * PERIOD,
+                                     f"v(xdut.comp_en) > {self.vdd / 2:.6g}")
+        cycle = round((strobe_rise - start) / PERIOD)
+        if strobe_rise >= start + LONGEST_TRIM_FRAME * PERIOD - 1e-9 or cycle < TRIM_SWITCH_CYCLE:
+            raise SessionError(f"no strobe in the trim frame starting at {start:.9g} s")
+        decision_edge = start + (cycle + 1) * PERIOD
+        self.run_until(decision_edge + 100e-9)
+        decision = int(self.session.last("v(cal_out)") > self.vdd / 2)
+        step = None
+        if plates:
+            before = start + TRIM_SWITCH_CYCLE * PERIOD - 5e-9
+            after = start + cycle * PERIOD + HALF + 2.5e-9
+            step = self._plates_at(after) - self._plates_at(before)
+        self._reset()
+        self.frames.append(f"{bit} {direction} {half_counts} {decision} {strobe_rise:.9g}")
+        return decision, step
+
+    def _plates_at(self, when: float) -> float:
+        return self.session.at("v(xdut.topmp)", when) - self.session.at("v(xdut.topmn)", when)
+
+    def measure(self, bit: Optional[int], direction: int, half_counts: int) -> int:
+        return self.trim_frame(bit, direction, half_counts)[0]
+
+    # conversions
+    def convert(self, inputs: Sequence[float]) -> tuple[list[int], float]:
+        """Converts DC inputs back to back; returns the codes and the array attenuation."""
+        self.set_pin("cal_en", False)
+        self.set_input(inputs[0])
+        start = self._release()
+        codes = []
+        gain = math.nan
+        for index, vdiff in enumerate(inputs):
+            first = start + index * CONVERSION_CYCLES * PERIOD
+            if index == 0:
+                self.run_until(first + 3 * PERIOD - 5e-9)
+                # MSB trial: the DAC sits at mid-scale, so the plates show -a * vdiff
+                gain = -self.session.last("v(xdut.topmp)-v(xdut.topmn)") / vdiff
+            self.run_until(first + RESULT_CYCLE * PERIOD + 200e-9)
+            code = 0
+            for bit in range(10):
+                if self.session.last(f"v(code{bit})") > self.vdd / 2:
+                    code |= 1 << bit
+            codes.append(code)
+            if index + 1 < len(inputs):
+                self.set_input(inputs[index + 1])
+        self._reset()
+        return codes, gain
+
+
+def from_signoff(root: Path, timeout_s: float = 900.0) -> Converter:
+    """A converter session set up from the variables that a signoff command bench gets."""
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SessionError(f"not run by signoff: {', '.join(missing)} unset")
+    return Converter(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                     os.environ["SIGNOFF_NETLIST"], root, float(os.environ["SIGNOFF_VDD"]),
+                     float(os.environ["SIGNOFF_VREF"]), timeout_s)
+
+
+def dc_inputs(vref: float) -> tuple[list[int], list[float]]:
+    """The centres of codes 64 + 128k."""
+    codes = [64 + 128 * k for k in range(8)]
+    return codes, [measure.code_centre(code, vref) for code in codes]

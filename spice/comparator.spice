@@ -1,0 +1,83 @@
+* Double-tail dynamic comparator
+
+.subckt comparator inp inn clk en outp outn vdda vssa
+
+* Input inverters
+XMclk_p clk_bar clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMclk_n clk_bar clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMen_p en_bar en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMen_n en_bar en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMen_buf_p en_buf en_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMen_buf_n en_buf en_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+
+* Strobe delay
+* The ci-cell gates fall with clk and must be off 2 ns before the strobe, so
+* the strobe waits for this RC and starts 3.4 ns (ff_hot) to 6.3 ns (ss_cold)
+* after the falling edge.
+XRdelay clk_bar clk_slow vssa sky130_fd_pr__res_high_po w=0.35 l=450 ; 450 kOhm with its own poly capacitance
+XMslow_p late_bar clk_slow vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar on the slow edge
+XMslow_n late_bar clk_slow vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar on the slow edge
+XMlate_p late late_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMlate_n late late_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+
+* Strobe gate
+* clk_bar is taken undelayed as well, so the strobe ends at the rising edge
+* before en can change.
+XMgate_p1 strobe_bar clk_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMgate_p2 strobe_bar late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMgate_p3 strobe_bar en_buf vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMgate_n1 strobe_bar clk_bar gate_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stack of three
+XMgate_n2 gate_stack1 late gate_stack2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stack of three
+XMgate_n3 gate_stack2 en_buf vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stack of three
+XMstrobe_p strobe strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the tail gate
+XMstrobe_n strobe strobe_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+
+* First stage
+XMtail1 tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 4 uA, pair near weak inversion
+XMin_p di_p inp tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; offset sigma 1.9 mV
+XMin_n di_n inn tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; offset sigma 1.9 mV
+XMpre_p di_p strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMpre_n di_n strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XCint_p di_p vssa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 12 fF, sets the noise
+XCint_n di_n vssa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 12 fF, sets the noise
+
+* Second stage
+* The tail and latch PMOS are long because current runs from them through the
+* reset NMOS for the whole integration.
+XMtail2 latch_tail strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; limits that current
+XMlatch_pp latch_p latch_n latch_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
+XMlatch_pn latch_n latch_p latch_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
+XMlatch_np latch_p latch_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
+XMlatch_nn latch_n latch_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
+XMreset_p latch_p di_p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold lengthens the integration
+XMreset_n latch_n di_n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold lengthens the integration
+
+* Output latch
+* Both latch nodes are low in reset, which the NAND latch ignores. The
+* inverters keep its state-dependent load off the latch nodes.
+XMset_p set_bar latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMset_n set_bar latch_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMclear_p clear_bar latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMclear_n clear_bar latch_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutp_p1 outp set_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutp_p2 outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutp_n1 outp set_bar outp_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutp_n2 outp_stack outn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutn_p1 outn clear_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutn_p2 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutn_n1 outn clear_bar outn_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutn_n2 outn_stack outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+
+* Wiring
+Cw_clk_bar clk_bar vssa 1f ; estimated wire load
+Cw_strobe strobe vssa 2f ; estimated wire load
+Cw_strobe_bar strobe_bar vssa 1f ; estimated wire load
+Cw_tail tail vssa 1f ; estimated wire load
+Cw_di_p di_p vssa 2f ; estimated wire load
+Cw_di_n di_n vssa 2f ; estimated wire load
+Cw_latch_p latch_p vssa 1f ; estimated wire load
+Cw_latch_n latch_n vssa 1f ; estimated wire load
+Cw_outp outp vssa 3f ; estimated wire load
+Cw_outn outn vssa 3f ; estimated wire load
+
+.ends comparator

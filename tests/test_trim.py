@@ -1,0 +1,317 @@
+"""Tests of the trim procedure against a behavioural converter."""
+
+import math
+
+import numpy as np
+import pytest
+
+from dansar.trim import (BITS, CAL_COUNT_MAX, CAL_COUNT_MIN, COUNT_MAX, COUNT_MIN, TrimError, pin_word,
+                         trim)
+
+PACKET_TT = 0.45
+PACKET_SS_COLD = 0.37
+
+
+class ModelConverter:
+    """CDAC, ci banks and comparator behind the sequencer's trim frame, in LSB.
+
+    errors[bit] is the deviation of a bit's weight from its binary value. The
+    sequencer rule is applied as written: the array goes from S0 to S1, and
+    2 (total(S1) - total(S0)) plus or minus cal_count half counts are fired.
+    The decision is 1 when the plates end below the comparator's trip point.
+    """
+
+    def __init__(self, errors=None, packet=PACKET_TT, offset=0.0, noise=0.0, seed=1):
+        self.errors = {bit: 0.0 for bit in BITS} | dict(errors or {})
+        self.packet = packet
+        self.offset = offset
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+        self.pins = None
+        self.log = []
+
+    def weight(self, index):
+        if index == 0:
+            return 1.0
+        bit = index - 1
+        return 2.0 ** bit + self.errors.get(bit, 0.0)
+
+    def value(self, state):
+        return sum(self.weight(index) for index in range(11) if state >> index & 1)
+
+    def total(self, state):
+        return sum(self.pins[bit - 5] for bit in BITS if state >> (bit + 1) & 1)
+
+    @staticmethod
+    def states(bit, direction):
+        if bit is None:
+            return 0, 0
+        lower, upper = (1 << (bit + 1)) - 1, 1 << (bit + 1)
+        return (upper, lower) if direction else (lower, upper)
+
+    def write(self, counts):
+        assert len(counts) == 5 and all(COUNT_MIN <= count <= COUNT_MAX for count in counts)
+        self.pins = list(counts)
+
+    def measure(self, bit, direction, half_counts):
+        assert self.pins is not None, "pins measured before they were written"
+        assert CAL_COUNT_MIN <= half_counts <= CAL_COUNT_MAX
+        self.log.append((bit, direction, half_counts, tuple(self.pins)))
+        first, second = self.states(bit, direction)
+        fired = 2 * (self.total(second) - self.total(first)) + (-half_counts if direction else half_counts)
+        swing = self.value(second) - self.value(first) - self.packet * fired / 2
+        noise = self.random.normal(0.0, self.noise) if self.noise else 0.0
+        return int(swing + self.offset + noise < 0)
+
+    def run(self, **options):
+        return trim(self.measure, self.write, **options)
+
+    def residuals(self, counts):
+        """Each bit's weight error in conversion with these counts, in counts."""
+        found = {}
+        for bit in BITS:
+            smaller = sum(self.weight(index) for index in range(bit + 1))
+            fired = sum(counts[lower] for lower in BITS if lower < bit)
+            error = self.weight(bit + 1) - self.packet * counts[bit] - (smaller - self.packet * fired)
+            found[bit] = error / self.packet
+        return found
+
+
+def one_hot(bit, value):
+    return {other: value if other == bit else 0 for other in BITS}
+
+
+# Known answers
+
+@pytest.mark.parametrize("bit", BITS)
+@pytest.mark.parametrize("offset", [0.0, 2.0, -2.0])
+def test_heavy_bit_gets_plus_one(bit, offset):
+    model = ModelConverter({bit: 0.3}, offset=offset)
+    result = model.run()
+    assert result.counts == one_hot(bit, 1)
+    assert model.pins == result.pins
+
+
+@pytest.mark.parametrize("bit", BITS)
+@pytest.mark.parametrize("offset", [0.0, 2.0, -2.0])
+def test_light_bit_gets_minus_one(bit, offset):
+    result = ModelConverter({bit: -0.3}, offset=offset).run()
+    assert result.counts == one_hot(bit, -1)
+
+
+def test_larger_error_scales_with_packet():
+    # 1.2 LSB is 2.67 counts at 0.45 LSB a count, so 3; a factor of 2 would give 1 or 5
+    assert ModelConverter({7: 1.2}).run().counts[7] == 3
+    assert ModelConverter({7: -1.2}).run().counts[7] == -3
+    assert ModelConverter({7: 1.2}, packet=PACKET_SS_COLD).run().counts[7] == 3
+    assert ModelConverter({7: 1.2}, packet=0.6).run().counts[7] == 2
+
+
+def test_flip_points_and_offset_in_half_counts():
+    # Bit 5 at 0.3 LSB and an offset of 2 LSB move the two flips to 2 (0.3 +- 2) / 0.45
+    result = ModelConverter({5: 0.3}, offset=2.0).run()
+    assert result.flips[5] == (10.5, -7.5)
+    assert result.offset_half_counts == pytest.approx(2 * 2.0 / PACKET_TT, abs=0.5)
+    assert result.counts[5] == 1
+
+
+def test_offset_sign():
+    assert ModelConverter(offset=1.0).run().offset_half_counts > 3.5
+    assert ModelConverter(offset=-1.0).run().offset_half_counts < -3.5
+
+
+# DR-3: residual under 0.75 count across a whole count
+
+@pytest.mark.parametrize("bit", [5, 7, 9])
+@pytest.mark.parametrize("directions", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("packet", [PACKET_SS_COLD, PACKET_TT, 0.55])
+def test_residual_across_a_count(bit, directions, packet):
+    worst = 0.0
+    for offset in (0.0, 1.3, -2.7):
+        for error in np.linspace(-packet, packet, 41) + 1.1 * packet:
+            model = ModelConverter({bit: error}, packet=packet, offset=offset)
+            result = model.run(directions=directions)
+            worst = max(worst, max(abs(residual) for residual in model.residuals(result.counts).values()))
+    assert worst < 0.75
+    assert worst > 0.25
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_residual_with_every_bit_wrong(seed):
+    generator = np.random.default_rng(seed)
+    errors = dict(zip(BITS, generator.uniform(-2.5, 2.5, 5)))
+    for directions in ((0, 1), (1, 0)):
+        model = ModelConverter(errors, offset=generator.uniform(-3, 3))
+        result = model.run(directions=directions)
+        assert all(abs(residual) < 0.75 for residual in model.residuals(result.counts).values())
+
+
+def test_search_order_does_not_change_the_result():
+    errors = {5: 0.41, 6: -0.77, 7: 1.9, 8: -2.2, 9: 0.05}
+    forward = ModelConverter(errors, offset=1.7).run(directions=(0, 1))
+    backward = ModelConverter(errors, offset=1.7).run(directions=(1, 0))
+    assert forward.counts == backward.counts
+    assert forward.flips == backward.flips
+
+
+# DR-4: a 4 LSB offset at the ss_cold step
+
+@pytest.mark.parametrize("offset", [4.0, -4.0])
+def test_large_offset_at_small_step(offset):
+    errors = {5: 0.2, 6: -0.5, 7: 0.9, 8: -1.4, 9: 1.8}
+    model = ModelConverter(errors, packet=PACKET_SS_COLD, offset=offset)
+    result = model.run()
+    assert result.offset_half_counts == pytest.approx(2 * offset / PACKET_SS_COLD, abs=0.5)
+    assert result.offset_half_counts * PACKET_SS_COLD / 2 == pytest.approx(offset, abs=0.1)
+    assert all(abs(residual) < 0.75 for residual in model.residuals(result.counts).values())
+
+
+# DR-1: each bit is trimmed against the trimmed smaller bits
+
+def test_bit_6_against_trimmed_bit_5():
+    # Bit 5 is 3 counts heavy and bit 6 exact, so bit 6 is light against the raw bit 5
+    model = ModelConverter({5: 3 * PACKET_TT + 0.01, 6: 0.02})
+    result = model.run()
+    assert result.counts[5] == 3
+    assert result.counts[6] == 0
+    bit_6_pins = {pins for bit, _, _, pins in model.log if bit == 6}
+    assert bit_6_pins == {(3, 0, 0, 0, 0)}
+
+
+def test_chain_of_trimmed_bits():
+    model = ModelConverter({5: 1.0, 6: 2.5, 7: -1.7, 8: 0.6, 9: -3.1})
+    result = model.run()
+    for bit in BITS:
+        pins = {pins for measured, _, _, pins in model.log if measured == bit}
+        expected = tuple(result.counts[lower] if lower < bit else 0 for lower in BITS)
+        assert pins == {expected}
+    assert all(abs(residual) < 0.75 for residual in model.residuals(result.counts).values())
+
+
+# Errors
+
+@pytest.mark.parametrize("error, end", [(20.0, CAL_COUNT_MAX), (-20.0, CAL_COUNT_MIN)])
+def test_saturating_search_names_the_bit(error, end):
+    with pytest.raises(TrimError, match="bit 7") as raised:
+        ModelConverter({7: error}).run()
+    assert raised.value.bit == 7
+    assert f"end of cal_count at {end}" in str(raised.value)
+
+
+@pytest.mark.parametrize("threshold", [CAL_COUNT_MIN, CAL_COUNT_MIN + 1, 0, CAL_COUNT_MAX - 2, CAL_COUNT_MAX - 1])
+def test_flip_next_to_the_ends(threshold):
+    # The offset decision flips between threshold and threshold + 1. A flip in the
+    # outer step at either end looks the same as one beyond that end
+    model = ModelConverter()
+
+    def measure(bit, direction, half_counts):
+        if bit is None:
+            return int(half_counts > threshold)
+        return model.measure(bit, direction, half_counts)
+
+    if threshold in (CAL_COUNT_MIN, CAL_COUNT_MAX - 1):
+        with pytest.raises(TrimError, match="offset: direction 0 search reached the end of cal_count"):
+            trim(measure, model.write)
+    else:
+        assert trim(measure, model.write).offset_half_counts == threshold + 0.5
+
+
+def test_ends_of_cal_count_are_never_measured():
+    model = ModelConverter({5: 1.3, 6: -2.1, 7: 0.4, 8: 3.3, 9: -1.7}, offset=2.5)
+    model.run()
+    measured = {half_counts for _, _, half_counts, _ in model.log}
+    assert CAL_COUNT_MIN not in measured
+    assert CAL_COUNT_MAX not in measured
+
+
+def test_saturating_offset():
+    with pytest.raises(TrimError, match="offset") as raised:
+        ModelConverter(offset=20.0).run()
+    assert raised.value.bit is None
+
+
+@pytest.mark.parametrize("error, count", [(8.0, 18), (-7.6, -17)])
+def test_count_outside_the_pins_names_the_bit(error, count):
+    with pytest.raises(TrimError, match=f"bit 8: count {count} ") as raised:
+        ModelConverter({8: error}).run()
+    assert raised.value.bit == 8
+
+
+@pytest.mark.parametrize("count", [COUNT_MIN, COUNT_MAX])
+def test_counts_at_the_ends_of_the_pins(count):
+    assert ModelConverter({9: count * PACKET_TT + 0.02}).run().counts[9] == count
+
+
+@pytest.mark.parametrize("garbled", [2, -1, None, 0.5, 1.0, "1", 1.8])
+def test_garbled_decision_raises(garbled):
+    model = ModelConverter({6: 0.4})
+
+    def measure(bit, direction, half_counts):
+        decision = model.measure(bit, direction, half_counts)
+        return garbled if bit == 6 else decision
+
+    with pytest.raises(TrimError, match="bit 6: measure"):
+        trim(measure, model.write)
+
+
+@pytest.mark.parametrize("kind", [bool, np.int64, np.bool_])
+def test_integer_types_are_accepted(kind):
+    model = ModelConverter({6: 0.4})
+    result = trim(lambda *point: kind(model.measure(*point)), model.write)
+    assert result.counts == one_hot(6, 1)
+
+
+# Repeated decisions
+
+def test_repeats_take_the_majority():
+    errors = {5: 0.5, 6: -1.2, 7: 2.1, 8: -0.9, 9: 1.6}
+    quiet = ModelConverter(errors, offset=0.8).run()
+    noisy = ModelConverter(errors, offset=0.8, noise=0.12, seed=7).run(repeats=9)
+    assert noisy.counts == quiet.counts
+    assert noisy.measurements == 9 * quiet.measurements
+
+
+def test_one_wrong_vote_in_three_is_outvoted():
+    errors = {5: 0.5, 6: -1.2, 7: 2.1, 8: -0.9, 9: 1.6}
+    quiet = ModelConverter(errors).run()
+    model = ModelConverter(errors)
+    votes = []
+
+    def measure(bit, direction, half_counts):
+        decision = model.measure(bit, direction, half_counts)
+        votes.append(decision)
+        return 1 - decision if len(votes) % 3 == 1 else decision
+
+    assert trim(measure, model.write, repeats=3).counts == quiet.counts
+
+
+@pytest.mark.parametrize("repeats", [0, 2, -1, 1.0])
+def test_repeats_must_be_odd(repeats):
+    with pytest.raises(ValueError):
+        ModelConverter().run(repeats=repeats)
+
+
+def test_directions_must_be_both():
+    with pytest.raises(ValueError):
+        ModelConverter().run(directions=(0, 0))
+
+
+# Pins
+
+def test_pin_word():
+    word = pin_word([3, -2, 7, -16, 15])
+    assert word == 3 | 30 << 5 | 7 << 10 | 16 << 15 | 15 << 20
+    assert [(word >> (5 * index)) & 31 for index in range(5)] == [3, 30, 7, 16, 15]
+
+
+@pytest.mark.parametrize("count", [16, -17])
+def test_pin_word_range(count):
+    with pytest.raises(ValueError, match="bit 7"):
+        pin_word([0, 0, count, 0, 0])
+
+
+def test_measurement_count():
+    # Seven halvings of the 128 values of cal_count, for the offset and ten bit searches
+    result = ModelConverter().run()
+    assert result.measurements == 11 * math.ceil(math.log2(CAL_COUNT_MAX - CAL_COUNT_MIN + 1)) == 77
+    assert ModelConverter().run(repeats=3).measurements == 3 * 77
