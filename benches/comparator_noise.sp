@@ -53,17 +53,18 @@ tran 10p 400n 0 20p
 
 * Integration window
 * It starts when the integration nodes have fallen 5 % below the supply and
-* ends when a latch node passes 10 % of the supply.
+* ends when the latch nodes are 10 % of the supply apart. The latch nodes sit
+* above ground during the integration, so their level marks nothing.
 let supply = v(vdda)[0]
 let di_common = (v(xtran.di_p) + v(xtran.di_n)) / 2
 let di_diff = v(xtran.di_n) - v(xtran.di_p)
-let latch_high = (v(xtran.latch_p) + v(xtran.latch_n) + abs(v(xtran.latch_p) - v(xtran.latch_n))) / 2
+let latch_diff = abs(v(xtran.latch_p) - v(xtran.latch_n))
 let start_level = 0.95 * supply
 let latch_level = 0.1 * supply
 let t_start = -1
 let t_end = -1
 meas tran t_start when di_common=$&start_level fall=1
-meas tran t_end when latch_high=$&latch_level rise=1
+meas tran t_end when latch_diff=$&latch_level rise=1
 if t_start lt 0 or t_end le t_start
   echo "comparator_noise: integration window not found"
   quit 1

@@ -72,9 +72,10 @@ xdut vinp vinn vref vdda 0 vddd 0 clk rst_n
 .include spice/dansar.spice
 
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the time steps at
-* every clock edge; the bridges' events are breakpoints anyway.
-.options xtrtol=7 klu
-.tran 5n 170.5u 0 5n
+* every clock edge; the bridges' events are breakpoints anyway. At the default reltol
+* the ci-cell nodes jump by 0.45 V when their discharge ends, so it is 1e-4.
+.options xtrtol=7 klu reltol=1e-4
+.tran 10n 170.5u 0 50n
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) i(vddq) i(vrefs)
 
 .csparam vhalf = {vdd/2}

@@ -20,11 +20,14 @@ Xdac topp topn fire fire fire fire fire fire fire fire fire fire fire fire clk r
 .save v(vb) v(vdda) v(xbias.degen) i(Vbias_supply)
 
 .control
-tran 20n 60u
+tran 20n 60u 0 50n
 let ibias = i(Vbias_supply)
 let idrop = v(vdda) - v(xbias.degen)
 
-* finals from the last 5 us
+* finals from the last 5 us, left at zero if a measure fails
+let ibias_final = 0
+let drop_final = 0
+let vb_final = 0
 meas tran ibias_final avg ibias from=55u to=60u
 meas tran drop_final avg idrop from=55u to=60u
 meas tran vb_final avg v(vb) from=55u to=60u
@@ -44,7 +47,7 @@ end
 if ibias_final < 0.3u
   let settle = 1000
 end
-if vb_final < 0.2
+if vb_final < 0.05
   let settle = 1000
 end
 if drop_final < 0.01

@@ -34,8 +34,9 @@ def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
         '.model dansar_sequencer d_cosim simulation="ivlng" sim_args=["./dansar_cosim.vvp"] delay=1n',
         "",
         "* XSPICE would cut trtol to 1 for the whole circuit, which triples the time steps at",
-        "* every clock edge; the bridges' events are breakpoints anyway.",
-        ".options xtrtol=7 klu",
+        "* every clock edge; the bridges' events are breakpoints anyway. At the default reltol",
+        "* the ci-cell nodes jump by 0.45 V when their discharge ends, so it is 1e-4.",
+        ".options xtrtol=7 klu reltol=1e-4",
         "",
         "* supplies, reference and input through their source impedances",
         "vddq vdda_s 0 {vdd}",
@@ -187,7 +188,8 @@ class Converter:
             if index == 0:
                 self.run_until(first + 3 * PERIOD - 5e-9)
                 # MSB trial: the DAC sits at mid-scale, so the plates show -a * vdiff
-                gain = -self.session.last("v(xdut.topmp)-v(xdut.topmn)") / vdiff
+                plates = self.session.last("v(xdut.topmp)") - self.session.last("v(xdut.topmn)")
+                gain = -plates / vdiff
             self.run_until(first + RESULT_CYCLE * PERIOD + 200e-9)
             code = 0
             for bit in range(10):

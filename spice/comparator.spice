@@ -33,24 +33,36 @@ XMstrobe_p strobe strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=
 XMstrobe_n strobe strobe_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * First stage
-XMtail1 tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 4 uA, pair near weak inversion
+XMtail1 tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 16 uA, pair in moderate inversion
 XMin_p di_p inp tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; offset sigma 1.9 mV
 XMin_n di_n inn tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; offset sigma 1.9 mV
 XMpre_p di_p strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMpre_n di_n strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XCint_p di_p vssa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 12 fF, sets the noise
-XCint_n di_n vssa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 12 fF, sets the noise
+XCint_p di_p vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, sets the noise
+XCint_n di_n vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, sets the noise
 
 * Second stage
-* The tail and latch PMOS are long because current runs from them through the
-* reset NMOS for the whole integration.
-XMtail2 latch_tail strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; limits that current
-XMlatch_pp latch_p latch_n latch_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
-XMlatch_pn latch_n latch_p latch_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
-XMlatch_np latch_p latch_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
-XMlatch_nn latch_n latch_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matching
-XMreset_p latch_p di_p vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold lengthens the integration
-XMreset_n latch_n di_n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold lengthens the integration
+* The latch nodes carry 53 fF each and the NMOS pair is degenerated, so the
+* regeneration time constant stays between about 0.5 ns (ff_hot) and 1.5 ns
+* (ss_cold). The converter's transient takes 1 ns to 2 ns steps through the
+* decision, and a latch much faster than half a step can leave such a step with
+* its sign reversed.
+XMtail2 latch_tail strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, small drop
+XMlatch_pp latch_p latch_n latch_tail vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.6 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; charges the latch nodes at ss_cold
+XMlatch_pn latch_n latch_p latch_tail vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.6 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; charges the latch nodes at ss_cold
+XMlatch_np latch_p latch_n source_p vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; turns on early at ss_cold
+XMlatch_nn latch_n latch_p source_n vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; turns on early at ss_cold
+XRsource_p source_p vssa vssa sky130_fd_pr__res_high_po w=0.35 l=28 ; 26 kOhm, caps the latch gain at ff_hot
+XRsource_n source_n vssa vssa sky130_fd_pr__res_high_po w=0.35 l=28 ; 26 kOhm, caps the latch gain at ff_hot
+XMreset_p latch_p di_p vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; releases near 0.7 V, pair still saturated
+XMreset_n latch_n di_n vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; releases near 0.7 V, pair still saturated
+
+* Latch capacitors
+* The N side is 0.4 % larger, so exactly equal inputs resolve to outp high
+* within the usual decision time instead of hanging on simulator noise. This
+* costs about 20 uV of systematic offset.
+XClatch_p latch_p vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 53 fF, latch time constant
+XClatch_n latch_n vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5.02 ; 53 fF, latch time constant
 
 * Output latch
 * Both latch nodes are low in reset, which the NAND latch ignores. The
@@ -77,6 +89,7 @@ Cw_di_p di_p vssa 2f ; estimated wire load
 Cw_di_n di_n vssa 2f ; estimated wire load
 Cw_latch_p latch_p vssa 1f ; estimated wire load
 Cw_latch_n latch_n vssa 1f ; estimated wire load
+Cw_latch_tail latch_tail vssa 1f ; estimated wire load
 Cw_outp outp vssa 3f ; estimated wire load
 Cw_outn outn vssa 3f ; estimated wire load
 

@@ -43,6 +43,13 @@ converter decks now set `.options xtrtol=7 klu`, the trim frame ends at the deci
 with a reset pulse (5 to 8 cycles instead of 16), and the binary search no longer spends
 two measurements on the ends of cal_count. A trim run then takes about ten minutes.
 
+**ci packets lost at the default reltol.** In the whole converter a 10-count firing moved
+the plates by 0.03 LSB instead of about 4.5 LSB (trim frame probe, tt). At reltol = 1e-3
+the simulated ci-cell node jumped from 0 V to 0.45 V within 2 ns of the end of its
+discharge pulse, above the gate voltage, so the cell never conducted. With reltol = 1e-4
+the node starts at ground and the same firing gives 0.476 LSB a count, close to the
+block bench. The converter decks now set reltol = 1e-4.
+
 **Sequencer outputs unknown in the trim session.** The session released rst_n before the
 transient started, so the co-simulated registers never saw a reset and every bridge
 output sat at its undefined level. The session now holds reset for the first 2 us.
@@ -60,3 +67,70 @@ output sat at its undefined level. The session now holds reset for the first 2 u
   stop is preceded by `delete all`.
 - ngspice lowers the case of the sim_args path, so the compiled image is linked into the
   run folder under a lower-case name.
+
+## Comparator
+
+**Latch never regenerated in the converter.** In a trim frame with both plates at the
+same voltage the second-stage latch nodes sat at 0.6 V each for more than 40 ns, the NAND
+output latch kept its previous state, and identical frames gave different decisions
+depending on their history (trim frame probe, tt). The first design's latch was released
+at di near 0.25 V, where the input pair is already in triode, and its tail (0.42/4) was so
+weak that trapezoidal steps longer than its time constant only flipped the sign of the
+difference. The comparator's own bench had passed only because it ran with a 20 ps step.
+Fix: the latch is released at about 0.7 V, its time constant is 0.5 ns to 1.5 ns over the
+corners (53 fF on each latch node, lvt cross-coupled pairs with 26 kOhm source resistors
+on the NMOS), and the check bench now runs with the converter's settings on floating
+310 fF plates. The comparator's average current rose to 1.1 uA at tt.
+
+**Strobe 2.9 ns after the falling edge at ff_hot.** The strobe delay resistor was too
+short (the continuous model lumps half of its capacitance at each end). At 450 um it
+gives 3.4 ns at ff_hot and 6.2 ns at ss_cold.
+
+**Noise 305 uV at tt in the first cut.** The integration nodes had about 10 fF and the
+noise was almost all white. MIM capacitors on the integration nodes (34 fF in the final
+design) bring it to 198 uV at tt and 230 uV at ff_hot (estimates from .noise).
+
+**Array attenuation lower than planned.** With the comparator and the ci banks on the
+MSB-side plates, a differential input shows on the plates with a gain of 0.75 at tt
+(first DC conversion of the trim bench), against 0.95 with the array alone. The ci packet
+in LSB does not depend on it, but the comparator's offset and noise referred to the input
+grow by 1/0.75.
+
+## ci_dac and ci_bias
+
+**Gate coupling ate half the packet.** When a cell's gate rose after its capacitor node
+was released, the gate's coupling into the node cancelled about half of the packet and
+widened its corner spread. The gates now rise while the nodes are still clamped to
+ground, and the discharge ends about 5 ns later with a deliberately slow edge, so its
+channel charge leaves to ground.
+
+**Packet depended on the count.** vb drooped under the gate charge of many cells, so the
+packet fell by 8 % at 16 counts and 7 % at 31. Each group now has a dummy gate that takes
+the same charge from vb whenever neither side fires that group, so vb carries the same
+load every high phase. The droop itself is still about 22 mV at tt, against the 2 mV in
+the plan, but the packet stays within about 2 % from 1 to 31 counts (`ci_packet` bench).
+
+**Half cell at 0.78 of a unit.** The kit model's current per width changes with width
+(+57 % at W 0.42 against 0.84 at L 2). The cells now use L = 1 um, a unit width of 2 um,
+and group widths set by simulation for binary currents. The half cell gives 0.50 of a
+unit at every corner.
+
+**Bias current moved by -39 % and +51 % over the corners.** The core PMOS ran in moderate
+inversion. At W/L = 10 it runs in weak inversion, and the current moves by -13 % and
++13 %.
+
+**Start-up.** A first kick that tied the PMOS gate to the NMOS gate left a slow half-on
+state at ss_cold, and a later large replica stretched start-up to 18 us. The kick now
+pulls the PMOS gate to ground and is released by the replica node itself, which settles
+in 3.3 us to 3.7 us (`startup` bench). With the kick removed the bench prints 1000 us, so
+its guard catches a dead bias.
+
+**Packet judged in a fixed LSB.** The packet bench first divided by a fixed 0.578 fC,
+while the converter's LSB charge follows the MIM corner. The bench now also measures a
+unit capacitor and reports the packet in the corner's own LSB, and the packet rows use
+that figure.
+
+**Timing.** The first discharge pulse had inverted polarity and held the nodes at ground
+for the whole window; the inverter chain was rebuilt. A 290 fF window-delay capacitor
+and 0.5 um recharge gates cost 2.5 uA; 100 fF with a 280 kOhm resistor and 0.35 um
+gates took that down.
