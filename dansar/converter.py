@@ -18,6 +18,8 @@ OFFSET_SELECT = 7
 TRIM_SWITCH_CYCLE = 3
 LONGEST_TRIM_FRAME = 8
 SETTLE = 2e-6
+SAVED = ["v(cal_out)", "v(xdut.comp_en)", "v(xdut.topmp)", "v(xdut.topmn)"]
+SAVED += [f"v(code{i})" for i in range(9, -1, -1)]
 
 
 def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
@@ -61,8 +63,7 @@ def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
         "+ " + " ".join(pins),
         "+ " + " ".join(codes) + " valid cal_out dansar",
         "",
-        ".save v(cal_out) v(xdut.comp_en) v(xdut.topmp) v(xdut.topmn) "
-        + " ".join(f"v({c})" for c in codes),
+        ".save " + " ".join(SAVED),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -94,13 +95,16 @@ class Converter:
 
     # transient control
     def run_until(self, when: float, condition: Optional[str] = None) -> float:
-        stops = ["delete all", f"stop when time > {when:.12g}"]
+        stops = [f"stop when time > {when:.12g}"]
         if condition:
             stops.append(f"stop when {condition}")
         if self.started:
-            self.session.command(*stops, "resume")
+            self.session.command("delete all", *stops, "resume")
         else:
-            self.session.command(*stops, "tran 10n 20m 0 50n")
+            # delete all drops save requests too, and without one the transient keeps every
+            # node of the circuit, several GB over a trim run
+            self.session.command("delete all", "save " + " ".join(SAVED), *stops,
+                                 "tran 10n 20m 0 50n")
             self.started = True
         return self.session.now()
 
