@@ -9,12 +9,13 @@ pins, and a Python production trim procedure finds them with the converter's own
 comparator.
 
 ```
- vinp/vinn --> sampler --> CDAC P/N (5-bit MSB half | bridge | 5-bit LSB half + redundant unit)
-                               |  top plates
-                               v
-              ci_dac (P and N banks) --> comparator --> sequencer (SystemVerilog, d_cosim)
-                  ^                                       |      |
-               ci_bias (vb)                 fire_p/fire_n +      +--> code[9:0], valid, cal_out
+ vinp/vinn --> sampler --> CDAC P and N: MSB half | bridge | LSB half + redundant unit
+                             |  MSB-side top plates
+                             +<---- ci_dac, P and N banks <---- ci_bias (vb)
+                             |          ^ fire enables
+                             v          |
+                        comparator --> sequencer (SystemVerilog, d_cosim) --> code[9:0], valid, cal_out
+                                        | DAC words, sample and track, strobe enable
 ```
 
 Full scale is 2 V differential peak-to-peak around a 0.5 V common mode, with a 1.0 V
@@ -27,7 +28,27 @@ These figures are from the schematic (with estimated wire loads), run by `signof
 in CI. No block is drawn yet, so nothing here comes from an extracted layout, and the
 model does not exist yet. The last column gives the bench that made the figure.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| DC code error after trim, 8 inputs | at most 2 LSB | 2 | 2 | 2 | trim |
+| Residual weight error after trim | at most 0.5 LSB | 0.99 (unmet) | 0.76 (unmet) | 0.64 (unmet) | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | 0.64 to 0.86 on samples 1 to 3 (unmet) | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | 2, 6, 2 on samples 1 to 3 (unmet) | | | trim |
+| Offset taken before trim | reported | 7.5 half counts | 11.5 | 6.5 | trim |
+| Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
+| Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
+| Analog supply plus reference current | at most 10 uA at tt | 5.6 uA | 4.9 uA | 10.4 uA (not judged) | midscale |
+| Comparator input-referred noise (estimate from .noise) | at most 400 uV | 198 uV | 167 uV | 230 uV | comparator_noise |
+| Bias start-up after the supply ramp | at most 20 us | 3.4 us | 3.3 us | 3.7 us | startup |
+| Unit ci packet, own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.46 | 0.31 (unmet) | 0.66 (unmet) | ci_packet |
+| Bridge weight error, untrimmed | within 1 LSB (own row) | 0.00 | -0.02 | -0.06 | sampler |
+| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.25 (unmet) | sampler |
+| Comparator strobe after the falling clock edge | at least 3 ns (own row) | 4.4 ns | 6.2 ns | 3.4 ns | comparator_check |
+
+The model rows (SNDR and SFDR over 20 mismatch seeds) wait for the model. The mid-scale
+input converts to code 513 in every quiet and rippled conversion at all three corners,
+against an ideal code of 512. The specification sets the current limit at tt alone; at
+ff_hot the converter draws 10.4 uA, which is not yet broken down by block.
 
 The comparator offset is taken before trim: the trim bench prints it as
 `offset_half_counts`. Unmet rows, and every part that is not built yet, are listed in
@@ -53,7 +74,23 @@ means that everything that failed is on the pending list.
 
 ## Bench run times
 
-BENCH_TIMES
+Wall-clock times of one run each, from the CI run whose figures are above, with
+`signoff run -j 8` on 8 cores and every ngspice run on one thread.
+
+| Bench | Time a run | Runs |
+|---|---|---|
+| trim | 38 to 41 minutes | 7 (three corners, four mismatch samples) |
+| midscale | 18 to 21 minutes | 3 |
+| ci_packet | 2.2 to 2.4 minutes | 7 (three corners, four mismatch samples) |
+| comparator_check | 70 s | 3 |
+| sampler | 15 to 18 s | 4 (three corners and fast process at 1.62 V) |
+| comparator_noise | 7 s | 3 |
+| startup | 3 s | 3 |
+
+The whole `bash .ci/run` took about 55 minutes. Both figures miss the plan's budgets of
+15 minutes a trim run and 30 minutes for CI. Most of the trim time goes into the 77
+trim frames, each five to eight clock cycles of the whole converter at reltol = 1e-4,
+which the ci cells need (see the design notes).
 
 ## Pins
 

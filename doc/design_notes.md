@@ -50,6 +50,12 @@ discharge pulse, above the gate voltage, so the cell never conducted. With relto
 the node starts at ground and the same firing gives 0.476 LSB a count, close to the
 block bench. The converter decks now set reltol = 1e-4.
 
+**Trim runs killed for memory.** In the first CI run one of the seven trim sessions was
+killed by the kernel at 3.6 GB. A transient started from the ngspice prompt kept every
+node of the circuit, because `delete all`, which clears the stop conditions before each
+resume, also dropped the save request. The session now issues `save` after `delete all`
+and before the transient starts, and keeps 14 vectors.
+
 **Sequencer outputs unknown in the trim session.** The session released rst_n before the
 transient started, so the co-simulated registers never saw a reset and every bridge
 output sat at its undefined level. The session now holds reset for the first 2 us.
@@ -134,3 +140,15 @@ that figure.
 for the whole window; the inverter chain was rebuilt. A 290 fF window-delay capacitor
 and 0.5 um recharge gates cost 2.5 uA; 100 fF with a 280 kOhm resistor and 0.35 um
 gates took that down.
+
+## Open
+
+**Bit 9 left at 0.6 to 1.0 LSB after trim.** In the first CI run, bits 5 to 8 ended
+within 0.1 LSB on the plates at every corner, but bit 9 ended at 0.99 LSB (tt), 0.76 LSB
+(ss_cold) and 0.64 LSB (ff_hot). In the bit-9 frames both search directions flip at the
+same cal_count (-4.5 half counts at ss_cold), while every other bit and the offset frame
+show the comparator's offset of 7 to 12 half counts as a spread between the two
+directions. A probe of the plates in a bit-9 frame with nothing fired shows a step of
+-0.03 LSB, so the array is right and the decisions are wrong by about two counts. The
+comparator's effective offset therefore depends on the array state in a bit-9
+transition. The cause is not found yet.
