@@ -32,8 +32,8 @@ model does not exist yet. The last column gives the bench that made the figure.
 |---|---|---|---|---|---|
 | DC code error after trim, 8 inputs | at most 2 LSB | 2 | 2 | 2 | trim |
 | Residual weight error after trim | at most 0.5 LSB | 0.99 (unmet) | 0.76 (unmet) | 0.64 (unmet) | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | 0.64 to 0.86 on samples 1 to 3 (unmet) | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | 2, 6, 2 on samples 1 to 3 (unmet) | | | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | 0.56 to 0.86 (unmet) | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | 2, 6, 2, 3 on samples 1 to 4 (unmet) | | | trim |
 | Offset taken before trim | reported | 7.5 half counts | 11.5 | 6.5 | trim |
 | Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
 | Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
@@ -74,20 +74,20 @@ means that everything that failed is on the pending list.
 
 ## Bench run times
 
-Wall-clock times of one run each, from the CI run whose figures are above, with
-`signoff run -j 8` on 8 cores and every ngspice run on one thread.
+Wall-clock times of one run each, from a CI run of this version (`bash .ci/run` in a fresh
+clone), with `signoff run -j 8` on 8 cores and every ngspice run on one thread.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | 38 to 41 minutes | 7 (three corners, four mismatch samples) |
-| midscale | 18 to 21 minutes | 3 |
+| trim | 30 to 34 minutes | 7 (three corners, four mismatch samples) |
+| midscale | 15 to 17 minutes | 3 |
 | ci_packet | 2.2 to 2.4 minutes | 7 (three corners, four mismatch samples) |
 | comparator_check | 70 s | 3 |
 | sampler | 15 to 18 s | 4 (three corners and fast process at 1.62 V) |
 | comparator_noise | 7 s | 3 |
 | startup | 3 s | 3 |
 
-The whole `bash .ci/run` took about 55 minutes. Both figures miss the plan's budgets of
+The whole `bash .ci/run` took about 47 minutes. Both figures miss the plan's budgets of
 15 minutes a trim run and 30 minutes for CI. Most of the trim time goes into the 77
 trim frames, each five to eight clock cycles of the whole converter at reltol = 1e-4,
 which the ci cells need (see the design notes).
