@@ -62,8 +62,6 @@ def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
         "xdut vinp vinn vref vdda 0 vddd 0 clk rst_n",
         "+ " + " ".join(pins),
         "+ " + " ".join(codes) + " valid cal_out dansar",
-        "",
-        ".save " + " ".join(SAVED),
         ".end",
     ]
     return "\n".join(lines) + "\n"
