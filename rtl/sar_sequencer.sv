@@ -1,10 +1,11 @@
 // SAR sequencer of DANSAR. A conversion takes 16 clock cycles: we sample in
 // cycles 0 and 1, try bits 9 down to 0 in cycles 2 to 11 and present the code in
-// cycle 12. With cal_en high the same frame runs one trim measurement, which
-// switches the array from S0 to S1 in cycle 3, fires the difference over as many
-// high phases as it needs, strobes once at the end of the last one and passes the
-// decision to cal_out. In both modes the ci-cells fire the change in the total
-// count that the DAC state calls for.
+// cycle 12. With cal_en high we run trim measurements back to back instead: each
+// samples S0 in cycle 0, opens the plates in cycle 1, switches to S1 in cycle 2,
+// fires the difference over as many high phases as it needs and strobes once at
+// the end of the last one. The decision goes to cal_out on the next rising edge,
+// which also starts the next measurement. In both modes the ci-cells fire the
+// change in the total count that the DAC state calls for.
 
 `timescale 1ns / 1ps
 
@@ -34,7 +35,7 @@ module sar_sequencer (
     localparam logic [3:0] FIRST_TRIAL = 4'd2;
     localparam logic [3:0] LAST_TRIAL  = 4'd11;
     localparam logic [3:0] RESULT      = 4'd12;
-    localparam logic [3:0] TRIM_SWITCH = 4'd3;
+    localparam logic [3:0] TRIM_SWITCH = 4'd2;
 
     // Signed count of MSB-side bit 5 + index
     function automatic logic signed [9:0] count_of(input logic [24:0] counts, input int index);
@@ -108,6 +109,7 @@ module sar_sequencer (
     logic [11:0] fire_rise;
     logic [11:0] fire_fall;
 
+    logic              decided;
     logic              restart;
     logic [3:0]        step;
     logic              mode_next;
@@ -131,31 +133,35 @@ module sar_sequencer (
 
     // Next state
     always_comb begin
-        // Reset and a change of cal_en restart the frame at cycle 0
-        restart = !started || (cal_en != trim_mode);
+        // A measurement ends on the edge that takes its decision. Reset, a change of
+        // cal_en and, in trim mode, a new cal_bit or cal_dir restart the frame at once.
+        decided = trim_mode && comp_en;
+        restart = !started || (cal_en != trim_mode) || decided
+                || (trim_mode && (cal_bit != select || cal_dir != direction));
         step    = restart ? 4'd0 : cycle + 4'd1;
 
-        // Pins are taken at the start of a conversion
+        // Pins are taken at the start of a frame. cal_count is taken only when the
+        // difference is fired, so it can be set during the sampling cycle of the
+        // measurement that follows a decision.
         if (step == 4'd0) begin
             mode_next      = cal_en;
             counts_next    = trim;
             select_next    = cal_bit;
             direction_next = cal_dir;
-            offset_next    = cal_count;
         end else begin
             mode_next      = trim_mode;
             counts_next    = counts;
             select_next    = select;
             direction_next = direction;
-            offset_next    = offset_count;
         end
+        offset_next = (mode_next && step == TRIM_SWITCH) ? cal_count : offset_count;
 
         state_next     = state;
         fired_next     = fired;
         pending_next   = '0;
         pending_n_next = pending_n;
         fire_next      = '0;
-        sample_next    = (step <= 4'd1);
+        sample_next    = mode_next ? (step == 4'd0) : (step <= 4'd1);
         track_next     = (step <= 4'd1) && !mode_next;
         comp_en_next   = 1'b0;
         code_next      = code;
@@ -207,11 +213,11 @@ module sar_sequencer (
                 fire_next    = enables(burst(8'(pending)), 1'b0, pending_n);
                 comp_en_next = (pending_next == '0);
             end
-
-            // Decision of the strobe in the cycle before
-            if (comp_en && !restart)
-                cal_out_next = comp;
         end
+
+        // Decision of the strobe in the cycle before
+        if (decided && cal_en)
+            cal_out_next = comp;
     end
 
     // Registers on the rising edge

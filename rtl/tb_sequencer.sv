@@ -141,9 +141,10 @@ module tb_sequencer;
     logic        seen_cal_out [16];
     logic        strobe_decision;
 
-    task automatic record_cycle(input int cycle);
-        @(posedge clk);
-        #1;
+    int frame_last;
+
+    // Outputs of one cycle, read 1 ns after its rising edge
+    task automatic capture(input int cycle);
         seen_dacp[cycle]    = dacp;
         seen_dacn[cycle]    = dacn;
         seen_firep[cycle]   = firep;
@@ -158,6 +159,12 @@ module tb_sequencer;
         seen_cal_out[cycle] = cal_out;
         if (comp_en === 1'b1)
             @(negedge clk) #1 strobe_decision = comp;
+    endtask
+
+    task automatic record_cycle(input int cycle);
+        @(posedge clk);
+        #1;
+        capture(cycle);
     endtask
 
     task automatic record_frame(input int first = 0, input int last = 15);
@@ -243,9 +250,30 @@ module tb_sequencer;
         half_counts = 2 * (total(counts, second) - total(counts, first)) + (reverse ? -offset : offset);
     endtask
 
-    // Checks cycles 0 to last of the frame just recorded
-    task automatic check_trim_frame(input int select, input bit reverse, input int offset, input string name,
-                                    input int last = 15);
+    // Trim frame from the given cycle on, up to and including its decision edge,
+    // which is cycle 0 of the next frame
+    task automatic run_trim_frame(input int first = 1);
+        int cycle;
+        cycle = first - 1;
+        while (seen_comp_en[cycle] !== 1'b1 && cycle < 12) begin
+            cycle++;
+            record_cycle(cycle);
+        end
+        record_cycle(cycle + 1);
+        frame_last = cycle + 1;
+    endtask
+
+    task automatic wait_frame_start();
+        do begin
+            @(posedge clk);
+            #1;
+        end while (sample !== 1'b1);
+        capture(0);
+    endtask
+
+    // Checks the frame just recorded
+    task automatic check_trim_frame(input logic [24:0] counts, input int select, input bit reverse,
+                                    input int offset, input string name);
         logic [10:0] first;
         logic [10:0] second;
         int half_counts;
@@ -254,26 +282,32 @@ module tb_sequencer;
         int strobe;
         bit ok;
 
-        expect_trim(trim, select, reverse, offset, first, second, half_counts);
-        ok = seen_sample[0] && seen_sample[1] && !seen_sample[2] && !seen_track[0] && !seen_track[1];
-        check(ok, {name, ": sample in cycles 0 and 1, track low"});
-        ok = seen_dacp[0] == first && seen_dacp[1] == first && seen_dacp[2] == first;
-        for (int cycle = 3; cycle <= last; cycle++)
+        expect_trim(counts, select, reverse, offset, first, second, half_counts);
+        remaining = (half_counts < 0 ? -half_counts : half_counts) / 2;
+        strobe = 2 + (remaining > 0 ? (remaining - 1) / 31 : 0);
+        check(frame_last == strobe + 1, $sformatf("%s: decision edge %0d cycles after the frame start",
+              name, frame_last));
+
+        ok = seen_sample[0] && seen_sample[frame_last];
+        for (int cycle = 0; cycle < frame_last; cycle++)
+            ok &= !seen_track[cycle] && (cycle == 0 || !seen_sample[cycle]);
+        check(ok, {name, ": sample in cycle 0 and at the decision edge, track low"});
+
+        ok = seen_dacp[0] == first && seen_dacp[1] == first;
+        for (int cycle = 2; cycle < frame_last; cycle++)
             ok &= seen_dacp[cycle] == second;
-        for (int cycle = 0; cycle <= last; cycle++)
+        for (int cycle = 0; cycle < frame_last; cycle++)
             ok &= seen_dacn[cycle] == ~seen_dacp[cycle];
         check(ok, $sformatf("%s: S0 %b then S1 %b", name, first, second));
 
         ok = 1'b1;
-        remaining = (half_counts < 0 ? -half_counts : half_counts) / 2;
-        strobe = 3 + (remaining > 0 ? (remaining - 1) / 31 : 0);
-        for (int cycle = 0; cycle <= last; cycle++) begin
-            burst = (cycle >= 3) ? (remaining > 31 ? 31 : remaining) : 0;
+        for (int cycle = 0; cycle < frame_last; cycle++) begin
+            burst = (cycle >= 2) ? (remaining > 31 ? 31 : remaining) : 0;
             remaining -= burst;
             if (seen_firep[cycle] !== 5'(half_counts > 0 ? burst : 0) ||
                 seen_firen[cycle] !== 5'(half_counts < 0 ? burst : 0) ||
-                seen_halfp[cycle] !== (cycle == 3 && half_counts > 0 && half_counts % 2 != 0) ||
-                seen_halfn[cycle] !== (cycle == 3 && half_counts < 0 && half_counts % 2 != 0)) begin
+                seen_halfp[cycle] !== (cycle == 2 && half_counts > 0 && half_counts % 2 != 0) ||
+                seen_halfn[cycle] !== (cycle == 2 && half_counts < 0 && half_counts % 2 != 0)) begin
                 ok = 1'b0;
                 $display("  %s: cycle %0d P %0d/%0d N %0d/%0d for %0d half counts", name, cycle,
                          seen_firep[cycle], seen_halfp[cycle], seen_firen[cycle], seen_halfn[cycle],
@@ -283,46 +317,42 @@ module tb_sequencer;
         check(ok && remaining == 0, $sformatf("%s: %0d half counts fired", name, half_counts));
 
         ok = 1'b1;
-        for (int cycle = 0; cycle <= last; cycle++)
+        for (int cycle = 0; cycle < frame_last; cycle++)
             ok &= seen_comp_en[cycle] == (cycle == strobe);
         check(ok, $sformatf("%s: comp_en in cycle %0d alone", name, strobe));
 
         ok = 1'b1;
-        for (int cycle = 1; cycle <= last; cycle++)
-            ok &= seen_cal_out[cycle] === (cycle <= strobe ? seen_cal_out[0] : strobe_decision);
-        check(ok, $sformatf("%s: cal_out from the cycle-%0d strobe", name, strobe));
+        for (int cycle = 1; cycle < frame_last; cycle++)
+            ok &= seen_cal_out[cycle] === seen_cal_out[0];
+        ok &= seen_cal_out[frame_last] === strobe_decision;
+        check(ok, $sformatf("%s: cal_out from the cycle-%0d strobe at the decision edge", name, strobe));
     endtask
 
+    // A measurement on the next frame that starts after the pins are set
     task automatic measure(input int select, input bit reverse, input int offset, input string name);
         cal_bit   = 3'(select);
         cal_dir   = reverse;
         cal_count = 7'(offset);
-        record_frame();
-        check_trim_frame(select, reverse, offset, name);
+        wait_frame_start();
+        run_trim_frame();
+        check_trim_frame(trim, select, reverse, offset, name);
+    endtask
+
+    // A measurement on the frame that the last decision edge started, with cal_count
+    // set during its sampling cycle, as the trim bench runs a search
+    task automatic measure_next(input int offset, input string name);
+        capture(0);
+        cal_count = 7'(offset);
+        run_trim_frame();
+        check_trim_frame(trim, cal_bit, cal_dir, offset, name);
     endtask
 
     // Strobe after the given number of firing phases, with the comparator enabled nowhere else
     task automatic expect_phases(input int phases, input string name);
-        bit ok = 1'b1;
-        for (int cycle = 0; cycle < 16; cycle++)
-            ok &= seen_comp_en[cycle] == (cycle == 2 + phases);
+        bit ok = frame_last == phases + 2;
+        for (int cycle = 0; cycle < frame_last; cycle++)
+            ok &= seen_comp_en[cycle] == (cycle == 1 + phases);
         check(ok, $sformatf("%s: strobe after %0d phases", name, phases));
-    endtask
-
-    // A frame read at the decision edge and then cut short with a reset pulse, as the
-    // trim bench runs it
-    task automatic measure_short(input int select, input bit reverse, input int offset, input int phases,
-                                 input logic decision, input string name);
-        cal_bit   = 3'(select);
-        cal_dir   = reverse;
-        cal_count = 7'(offset);
-        record_frame(0, phases + 3);
-        check_trim_frame(select, reverse, offset, name, phases + 3);
-        check(seen_comp_en[phases + 2] === 1'b1 && cal_out === decision,
-              $sformatf("%s: decision %b after %0d phases", name, decision, phases));
-        #1 rst_n = 1'b0;
-        #(HALF_PERIOD);
-        rst_n = 1'b1;
     endtask
 
     // Fired cells in one cycle of the last frame
@@ -374,55 +404,54 @@ module tb_sequencer;
         cal_en = 1'b1;
         trim = pack_counts(3, 0, 0, 0, 0);
         measure(7, 1'b0, 9, "offset, +9");
-        check(fired(3, 4, 1'b1, 0, 1'b0), "offset +9 fires 4 cells and the half cell on P");
+        check(fired(2, 4, 1'b1, 0, 1'b0), "offset +9 fires 4 cells and the half cell on P");
         measure(7, 1'b1, 9, "offset reversed, +9");
-        check(fired(3, 0, 1'b0, 4, 1'b1), "reversed offset +9 fires on N");
+        check(fired(2, 0, 1'b0, 4, 1'b1), "reversed offset +9 fires on N");
         measure(5, 1'b0, -3, "select 5");
         measure(6, 1'b0, -3, "select 6");
 
         // DR-1: bit 6 is searched against the trimmed bit 5
         trim_threshold = -1000;
         measure(1, 1'b0, 0, "bit 6, count 0");
-        check(fired(3, 0, 1'b0, 3, 1'b0), "bit 6 at cal_count 0 fires 3 cells on N");
-        check(seen_dacp[2] == 11'b000_0111_1111 && seen_dacp[3] == 11'b000_1000_0000,
+        check(fired(2, 0, 1'b0, 3, 1'b0), "bit 6 at cal_count 0 fires 3 cells on N");
+        check(seen_dacp[1] == 11'b000_0111_1111 && seen_dacp[2] == 11'b000_1000_0000,
               "bit 6 flips against bits 5 to 0 and the redundant unit");
         trim_threshold = 1000;
-        measure(1, 1'b0, 7, "bit 6, count 7");
-        check(fired(3, 0, 1'b1, 0, 1'b0), "bit 6 at cal_count 7 fires the half cell on P");
-        measure(1, 1'b0, -5, "bit 6, count -5");
-        check(fired(3, 0, 1'b0, 5, 1'b1), "bit 6 at cal_count -5 fires 5.5 counts on N");
-        measure(1, 1'b0, 6, "bit 6, count 6");
-        check(fired(3, 0, 1'b0, 0, 1'b0), "bit 6 at cal_count 6 fires nothing");
+        measure_next(7, "bit 6, count 7");
+        check(fired(2, 0, 1'b1, 0, 1'b0), "bit 6 at cal_count 7 fires the half cell on P");
+        measure_next(-5, "bit 6, count -5");
+        check(fired(2, 0, 1'b0, 5, 1'b1), "bit 6 at cal_count -5 fires 5.5 counts on N");
+        measure_next(6, "bit 6, count 6");
+        check(fired(2, 0, 1'b0, 0, 1'b0), "bit 6 at cal_count 6 fires nothing");
 
         // Reversed search negates cal_count
         measure(1, 1'b1, 0, "bit 6 reversed, count 0");
-        check(fired(3, 3, 1'b0, 0, 1'b0), "reversed bit 6 at cal_count 0 fires 3 cells on P");
-        measure(1, 1'b1, 7, "bit 6 reversed, count 7");
-        check(fired(3, 0, 1'b0, 0, 1'b1), "reversed bit 6 at cal_count 7 fires the half cell on N");
-        measure(1, 1'b1, -5, "bit 6 reversed, count -5");
-        check(fired(3, 5, 1'b1, 0, 1'b0), "reversed bit 6 at cal_count -5 fires 5.5 counts on P");
+        check(fired(2, 3, 1'b0, 0, 1'b0), "reversed bit 6 at cal_count 0 fires 3 cells on P");
+        measure_next(7, "bit 6 reversed, count 7");
+        check(fired(2, 0, 1'b0, 0, 1'b1), "reversed bit 6 at cal_count 7 fires the half cell on N");
+        measure_next(-5, "bit 6 reversed, count -5");
+        check(fired(2, 5, 1'b1, 0, 1'b0), "reversed bit 6 at cal_count -5 fires 5.5 counts on P");
 
         // Differences over 31 cells split over up to four phases
         trim = pack_counts(-16, -16, -16, -16, 15);
         measure(4, 1'b0, 63, "bit 9, largest difference");
-        check(fired(3, 31, 1'b1, 0, 1'b0) && fired(4, 31, 1'b0, 0, 1'b0) && fired(5, 31, 1'b0, 0, 1'b0)
-              && fired(6, 17, 1'b0, 0, 1'b0), "221 half counts split as 31, 31, 31, 17 and a half");
+        check(fired(2, 31, 1'b1, 0, 1'b0) && fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 31, 1'b0, 0, 1'b0)
+              && fired(5, 17, 1'b0, 0, 1'b0), "221 half counts split as 31, 31, 31, 17 and a half");
         expect_phases(4, "221 half counts");
         measure(4, 1'b1, 63, "bit 9 reversed, largest difference");
-        check(fired(3, 0, 1'b0, 31, 1'b1) && fired(6, 0, 1'b0, 17, 1'b0), "reversed split on N");
+        check(fired(2, 0, 1'b0, 31, 1'b1) && fired(5, 0, 1'b0, 17, 1'b0), "reversed split on N");
         expect_phases(4, "reversed 221 half counts");
         measure(4, 1'b0, -64, "bit 9, count -64");
-        check(fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 16, 1'b0, 0, 1'b0) && fired(5, 0, 1'b0, 0, 1'b0),
-              "94 half counts split as 31 and 16");
+        check(fired(2, 31, 1'b0, 0, 1'b0) && fired(3, 16, 1'b0, 0, 1'b0), "94 half counts split as 31 and 16");
         expect_phases(2, "94 half counts");
-        measure(4, 1'b0, 28, "bit 9, 93 cells");
-        check(fired(5, 31, 1'b0, 0, 1'b0) && fired(6, 0, 1'b0, 0, 1'b0), "93 cells in three full phases");
+        measure_next(28, "bit 9, 93 cells");
+        check(fired(4, 31, 1'b0, 0, 1'b0), "93 cells in three full phases");
         expect_phases(3, "93 cells");
-        measure(4, 1'b0, 32, "bit 9, 95 cells");
-        check(fired(5, 31, 1'b0, 0, 1'b0) && fired(6, 2, 1'b0, 0, 1'b0), "95 cells end with 2 in cycle 6");
+        measure_next(32, "bit 9, 95 cells");
+        check(fired(4, 31, 1'b0, 0, 1'b0) && fired(5, 2, 1'b0, 0, 1'b0), "95 cells end with 2 in cycle 5");
         expect_phases(4, "95 cells");
         measure(4, 1'b1, 32, "bit 9 reversed, 95 cells");
-        check(fired(6, 0, 1'b0, 2, 1'b0), "reversed 95 cells end with 2 on N");
+        check(fired(5, 0, 1'b0, 2, 1'b0), "reversed 95 cells end with 2 on N");
         expect_phases(4, "reversed 95 cells");
         measure(0, 1'b0, 0, "bit 5 against the LSB half");
         measure(2, 1'b1, 21, "bit 7 reversed");
@@ -431,19 +460,19 @@ module tb_sequencer;
         // The strobe follows the last firing phase
         trim = '0;
         measure(7, 1'b0, 0, "nothing fired");
-        check(fired(3, 0, 1'b0, 0, 1'b0), "nothing fired in cycle 3");
+        check(fired(2, 0, 1'b0, 0, 1'b0), "nothing fired in cycle 2");
         expect_phases(1, "no difference");
-        measure(7, 1'b0, 62, "31 cells");
-        check(fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 0, 1'b0, 0, 1'b0), "31 cells in cycle 3");
+        measure_next(62, "31 cells");
+        check(fired(2, 31, 1'b0, 0, 1'b0), "31 cells in cycle 2");
         expect_phases(1, "31 cells");
-        measure(7, 1'b0, 63, "31 cells and a half");
+        measure_next(63, "31 cells and a half");
         expect_phases(1, "31 cells and a half");
         trim = pack_counts(1, 0, 0, 0, 0);
         measure(0, 1'b0, 62, "32 cells");
-        check(fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 1, 1'b0, 0, 1'b0), "32 cells split as 31 and 1");
+        check(fired(2, 31, 1'b0, 0, 1'b0) && fired(3, 1, 1'b0, 0, 1'b0), "32 cells split as 31 and 1");
         expect_phases(2, "32 cells");
         measure(0, 1'b1, 62, "32 cells reversed");
-        check(fired(3, 0, 1'b0, 31, 1'b0) && fired(4, 0, 1'b0, 1, 1'b0), "reversed 32 cells on N");
+        check(fired(2, 0, 1'b0, 31, 1'b0) && fired(3, 0, 1'b0, 1, 1'b0), "reversed 32 cells on N");
         expect_phases(2, "reversed 32 cells");
 
         // Both decisions reach cal_out
@@ -451,25 +480,43 @@ module tb_sequencer;
         trim_threshold = 0;
         measure(2, 1'b0, 5, "decision 0");
         check(cal_out == 1'b0, "cal_out low for a positive difference");
-        measure(2, 1'b0, -5, "decision 1");
+        measure_next(-5, "decision 1");
         check(cal_out == 1'b1, "cal_out high for a negative difference");
+        measure_next(5, "decision 0 again");
+        check(cal_out == 1'b0, "cal_out low again in the next frame");
 
-        // Pins changed in mid-conversion act from the next conversion
+        // Trim pins changed after cycle 0 and cal_count changed after cycle 2 act from the next frame
         trim = pack_counts(3, 0, 0, 0, 0);
-        cal_bit = 3'd1;
-        cal_dir = 1'b0;
-        cal_count = 7'd0;
-        record_cycle(0);
+        measure(1, 1'b0, 0, "bit 6 before pin changes");
+        capture(0);
         record_cycle(1);
         trim = pack_counts(-5, 0, 0, 0, 0);
+        record_cycle(2);
         cal_count = 7'd20;
-        cal_dir = 1'b1;
+        run_trim_frame(3);
+        check_trim_frame(pack_counts(3, 0, 0, 0, 0), 1, 1'b0, 0, "trim pins and cal_count held through the frame");
+        capture(0);
+        run_trim_frame();
+        check_trim_frame(trim, 1, 1'b0, 20, "new pins in the next frame");
+
+        // cal_count set in cycle 1 still acts in the same frame
+        capture(0);
+        record_cycle(1);
+        cal_count = 7'd6;
+        run_trim_frame(2);
+        check_trim_frame(trim, 1, 1'b0, 6, "cal_count set in cycle 1");
+
+        // A new cal_bit or cal_dir restarts the frame at the next edge
+        capture(0);
+        record_cycle(1);
+        record_cycle(2);
         cal_bit = 3'd4;
-        record_frame(2);
-        check(fired(3, 0, 1'b0, 3, 1'b0) && seen_dacp[3] == 11'b000_1000_0000,
-              "trim pins and cal inputs held through the frame");
-        record_frame();
-        check_trim_frame(4, 1'b1, 20, "new pins in the next frame");
+        cal_dir = 1'b1;
+        record_cycle(0);
+        check(seen_sample[0] && seen_dacp[0] == 11'b100_0000_0000 && !any_enable(),
+              "frame restarted for bit 9 reversed");
+        run_trim_frame();
+        check_trim_frame(trim, 4, 1'b1, 6, "restarted frame");
 
         cal_en = 1'b0;
         trim = pack_counts(2, 2, 2, 2, 2);
@@ -482,7 +529,7 @@ module tb_sequencer;
         check_conversion(1000.5, pack_counts(2, 2, 2, 2, 2), "counts changed in cycle 2");
         convert(1000.5, "new counts in the next conversion");
 
-        // Reset in mid-conversion with enables high
+        // Reset in mid-measurement with enables high
         cal_en = 1'b1;
         trim = pack_counts(-16, -16, -16, -16, 15);
         cal_bit = 3'd4;
@@ -515,28 +562,35 @@ module tb_sequencer;
         // cal_en dropped in mid-measurement, before a strobe that would decide 1
         decision = cal_out;
         check(decision == 1'b0, "cal_out low before the aborted measurement");
+        wait_frame_start();
         cal_count = -7'sd64;
-        record_cycle(0);
         record_cycle(1);
         record_cycle(2);
-        record_cycle(3);
         check(firen == 5'd31, "aborted measurement fires its first phase");
         cal_en = 1'b0;
         convert(777.7, "conversion started in mid-measurement");
         check(cal_out == decision, "aborted measurement leaves cal_out");
 
-        // Frames cut short by a reset once cal_out is read
+        // Searches run frame after frame, each decision edge starting the next frame
         cal_en = 1'b1;
         trim = pack_counts(-16, -16, -16, -16, 15);
-        measure_short(4, 1'b0, 32, 4, 1'b0, "short frame, 95 cells");
-        measure_short(4, 1'b1, 32, 4, 1'b1, "short frame, 95 cells reversed");
+        trim_threshold = 0;
+        measure(4, 1'b0, 32, "search, 95 cells");
+        check(cal_out == 1'b0, "search, 95 cells decides 0");
+        measure_next(-64, "search, 47 cells");
+        measure_next(-62, "search, 48 cells");
+        measure(4, 1'b1, 32, "search reversed, 95 cells");
+        check(cal_out == 1'b1, "search reversed decides 1");
         trim = pack_counts(1, 0, 0, 0, 0);
-        measure_short(0, 1'b0, 62, 2, 1'b0, "short frame, 32 cells");
-        measure_short(0, 1'b0, -4, 1, 1'b1, "short frame, bit 5 below its flip");
+        measure(0, 1'b0, 62, "search, 32 cells");
+        measure_next(-4, "search, bit 5 below its flip");
+        check(cal_out == 1'b1, "bit 5 below its flip decides 1");
         trim = '0;
-        measure_short(7, 1'b0, 0, 1, 1'b1, "short frame, nothing fired");
-        measure_short(7, 1'b0, 1, 1, 1'b0, "short frame, half cell");
-        measure(2, 1'b0, -5, "full frame after short ones");
+        measure(7, 1'b0, 0, "search, nothing fired");
+        measure_next(1, "search, half cell");
+        check(cal_out == 1'b0, "half cell decides 0");
+        cal_en = 1'b0;
+        convert(640.5, "conversion after a search");
 
         #1;
         check(enable_violations == 0, $sformatf("no enable high at %0d rising edges (%0d violations)",
