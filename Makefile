@@ -18,10 +18,9 @@ test: rtl
 	$(MAKE) -C rtl test
 	$(PYTHON) -m pytest -q
 
-# Eight quiet and eight rippled conversions of a mid-scale input at the typical corner
+# Three conversions of the schematic at the typical corner, a few minutes
 demo: rtl
-	signoff sim signoff/dansar.toml midscale --corner tt
-	@grep -h '^conversion' build/signoff/dansar.sim.midscale/spec/midscale/tt/run.log
+	$(PYTHON) dansar/demo.py
 
 signoff: rtl
 	signoff run signoff/dansar.toml -j $(JOBS)

@@ -1,29 +1,59 @@
 DANSAR mid-scale conversions, quiet and with supply ripple
 
-.include tests/cases/trim_pins_zero.spice
+.include tests/cases/trim_pins_large.spice
 .model dansar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dansar_cosim.vvp"] delay=1n
 
-* supply with a 7.3125 MHz, 40 mV square ripple from 89 us, so each of the last eight
-* conversions sees another ripple phase
+* The mid-scale run (dither_half < 0) converts the centre of code 512 once quiet and then
+* eight times rippled. A dithered run converts four inputs, (4 dither_half + j) / 8 LSB for
+* j = 0 to 3, quiet and then rippled. A noiseless simulation repeats a quiet conversion
+* exactly, so none is converted twice.
+.param dither_half = -1
+.param lsb = {2*vref/1024}
+.param quiet = {dither_half < 0 ? 1 : 4}
+.param conversions = {dither_half < 0 ? 9 : 8}
+.param first = 2.5u
+.param period = 10u
+.param in0 = {dither_half < 0 ? 0.5*lsb : (4*dither_half + 0)*lsb/8}
+.param in1 = {dither_half < 0 ? 0.5*lsb : (4*dither_half + 1)*lsb/8}
+.param in2 = {dither_half < 0 ? 0.5*lsb : (4*dither_half + 2)*lsb/8}
+.param in3 = {dither_half < 0 ? 0.5*lsb : (4*dither_half + 3)*lsb/8}
+
+* supply with a 7.3125 MHz, 40 mV square ripple from a microsecond before the first
+* rippled conversion. Conversions are 73.125 ripple periods apart, so each sees another
+* phase, and the second dithered half starts half a period later.
+.param ripple_start = {first + quiet*period - 1u + (dither_half > 0 ? 68.375n : 0)}
 vddq vddq 0 {vdd}
-vripple vdda_s vddq pulse(0 40m 89u 2n 2n 66.375n 136.75n)
+vripple vdda_s vddq pulse(0 40m {ripple_start} 2n 2n 66.375n 136.75n)
 rdda vdda_s vdda 1
 vddd vddd 0 {vdd}
 
-* reference and input through 1 kOhm
+* reference and inputs through 1 kOhm, each input changed in cycle 13 of the conversion before
 vrefs vrefs 0 {vref}
 rref vrefs vref 1k
-.param lsb = {2*vref/1024}
-.param vdiff = {0.5*lsb}
-vinps vinps 0 {0.5+vdiff/2}
-vinns vinns 0 {0.5-vdiff/2}
-rinp vinps vinp 1k
-rinn vinns vinn 1k
+.param change = 8.5u
+vinps vinp_s 0 pwl(0 {0.5+in0/2}
++ {first+0*period+change} {0.5+in0/2} {first+0*period+change+1n} {0.5+in1/2}
++ {first+1*period+change} {0.5+in1/2} {first+1*period+change+1n} {0.5+in2/2}
++ {first+2*period+change} {0.5+in2/2} {first+2*period+change+1n} {0.5+in3/2}
++ {first+3*period+change} {0.5+in3/2} {first+3*period+change+1n} {0.5+in0/2}
++ {first+4*period+change} {0.5+in0/2} {first+4*period+change+1n} {0.5+in1/2}
++ {first+5*period+change} {0.5+in1/2} {first+5*period+change+1n} {0.5+in2/2}
++ {first+6*period+change} {0.5+in2/2} {first+6*period+change+1n} {0.5+in3/2})
+vinns vinn_s 0 pwl(0 {0.5-in0/2}
++ {first+0*period+change} {0.5-in0/2} {first+0*period+change+1n} {0.5-in1/2}
++ {first+1*period+change} {0.5-in1/2} {first+1*period+change+1n} {0.5-in2/2}
++ {first+2*period+change} {0.5-in2/2} {first+2*period+change+1n} {0.5-in3/2}
++ {first+3*period+change} {0.5-in3/2} {first+3*period+change+1n} {0.5-in0/2}
++ {first+4*period+change} {0.5-in0/2} {first+4*period+change+1n} {0.5-in1/2}
++ {first+5*period+change} {0.5-in1/2} {first+5*period+change+1n} {0.5-in2/2}
++ {first+6*period+change} {0.5-in2/2} {first+6*period+change+1n} {0.5-in3/2})
+rinp vinp_s vinp 1k
+rinn vinn_s vinn 1k
 
-* clock through 50 Ohm, reset released before the edge at 10 us
+* clock through 50 Ohm, reset released before the edge that starts the first conversion
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 311.5n 625n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 9.9u 0 9.901u {vdd})
+vrst rsts 0 pwl(0 0 1.9u 0 1.901u {vdd})
 rrst rsts rst_n 1k
 
 * trim pins and trim-mode inputs
@@ -75,18 +105,21 @@ xdut vinp vinn vref vdda 0 vddd 0 clk rst_n
 * every clock edge; the bridges' events are breakpoints anyway. At the default reltol
 * the ci-cell nodes jump by 0.45 V when their discharge ends, so it is 1e-4.
 .options xtrtol=7 klu reltol=1e-4
-.tran 10n 170.5u 0 50n
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) i(vddq) i(vrefs)
 
 .csparam vhalf = {vdd/2}
+.csparam conversions = {conversions}
+.csparam tstop = {first + (conversions - 1)*period + 8.1u}
+.csparam current_from = {first}
+.csparam current_to = {first + period}
 
 .control
-run
+tran 10n $&tstop 0 50n
 
 * codes in cycle 12 of each conversion
 let k = 0
-while k < 16
-  let tk = 17.9e-6 + k*10e-6
+while k < conversions
+  let tk = 10.4e-6 + k*10e-6
   unlet b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
   meas tran b9 find v(code9) at=$&tk
   meas tran b8 find v(code8) at=$&tk
@@ -103,9 +136,9 @@ while k < 16
   let k = k + 1
 end
 
-* supply and reference current over the eight quiet conversions
-meas tran iq avg i(vddq) from=10u to=90u
-meas tran ir avg i(vrefs) from=10u to=90u
+* supply and reference current over the first, quiet conversion
+meas tran iq avg i(vddq) from=$&current_from to=$&current_to
+meas tran ir avg i(vrefs) from=$&current_from to=$&current_to
 let supply_ua = -(iq + ir)*1e6
 echo "supply_ua = $&supply_ua"
 .endc

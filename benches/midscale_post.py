@@ -1,7 +1,6 @@
-"""Ripple figures from the mid-scale deck's codes: eight quiet conversions, then eight rippled."""
+"""Ripple figures of the mid-scale deck: one quiet conversion, then eight rippled."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,26 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dansar import measure  # noqa: E402
 
-CONVERSIONS = 16
-LINE = re.compile(r"^conversion\s+(\d+)\s+code\s+(\S+)\s*$")
-
-
-def read_codes(log: Path) -> list[float]:
-    codes: dict[int, float] = {}
-    for line in log.read_text().splitlines():
-        found = LINE.match(line.strip().strip('"'))
-        if found:
-            codes[int(found.group(1))] = float(found.group(2))
-    missing = [k for k in range(CONVERSIONS) if k not in codes]
-    if missing:
-        raise ValueError(f"no code for conversions {missing} in {log}")
-    return [codes[k] for k in range(CONVERSIONS)]
+RIPPLED = 8
 
 
 def main() -> int:
-    codes = read_codes(Path(os.environ["SIGNOFF_DIR"]) / "run.log")
-    quiet, rippled = codes[:8], codes[8:]
-    print("quiet codes: " + " ".join(f"{c:g}" for c in quiet))
+    codes = measure.conversion_codes(Path(os.environ["SIGNOFF_DIR"]) / "run.log", 1 + RIPPLED)
+    quiet, rippled = codes[:1], codes[1:]
+    print("quiet code: " + " ".join(f"{c:g}" for c in quiet))
     print("rippled codes: " + " ".join(f"{c:g}" for c in rippled))
     print(f"ripple_shift_lsb = {measure.mean_shift(quiet, rippled):.4f}")
     print(f"ripple_spread_lsb = {measure.rms_spread(rippled):.4f}")

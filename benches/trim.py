@@ -1,7 +1,4 @@
-"""Trim bench: the production trim on transistors, residuals on the plates, DC codes.
-
-Run by signoff as a command bench at each corner and mismatch sample.
-"""
+"""Trim bench: the production trim on transistors, residuals on the plates, DC codes."""
 
 import sys
 import time
@@ -12,6 +9,9 @@ sys.path.insert(0, str(ROOT))
 
 from dansar import measure, trim  # noqa: E402
 from dansar.converter import dc_inputs, from_signoff  # noqa: E402
+
+# cal_count of the frame that reads the packet: ten cells fired on P, nothing flipped
+PACKET_PROBE = 20
 
 
 def main() -> int:
@@ -26,20 +26,31 @@ def main() -> int:
             print(f"flips_bit{bit}: {low:g} and {high:g} half counts")
         print(f"trim_frames = {result.measurements}")
 
+        # each trimmed bit flipped with nothing added, plates read just before the strobe
+        steps = {bit: converter.trim_frame(bit, 0, 0, plates=True)[1] for bit in trim.BITS}
+        _, packet_step = converter.trim_frame(None, 0, PACKET_PROBE, plates=True)
+
         ideal, inputs = dc_inputs(converter.vref)
         codes, gain = converter.convert(inputs)
         for code, expected in zip(codes, ideal):
             print(f"dc_code_{expected} = {code}")
         print(f"array_gain = {gain:.6g}")
-        print(f"dc_error_lsb = {measure.code_error(codes, ideal)}")
 
         residuals = []
         for bit in trim.BITS:
-            _, step = converter.trim_frame(bit, 0, 0, plates=True)
-            residual = measure.plate_step_lsb(0.0, step, gain, converter.vref)
+            residual = measure.plate_step_lsb(0.0, steps[bit], gain, converter.vref)
             residuals.append(residual)
             print(f"residual_bit{bit}_lsb = {residual:.4f}")
         print(f"residual_lsb = {measure.largest_magnitude(residuals):.4f}")
+
+        # the packet lowers the P plate, so the step is negative
+        packet = -measure.plate_step_lsb(0.0, packet_step, gain, converter.vref) / (PACKET_PROBE / 2)
+        offset = result.offset_half_counts * packet / 2
+        print(f"packet_lsb = {packet:.4f}")
+        print(f"offset_lsb = {offset:.3f}")
+        print(f"dc_error_lsb = {measure.code_error(codes, ideal)}")
+        print(f"dc_error_offset_removed_lsb = {measure.code_error_offset_removed(codes, ideal, offset):.2f}")
+        print(f"simulated_us = {converter.now() * 1e6:.1f}")
     finally:
         converter.close()
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")

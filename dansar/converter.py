@@ -15,10 +15,14 @@ HALF = 312.5e-9
 CONVERSION_CYCLES = 16
 RESULT_CYCLE = 12
 OFFSET_SELECT = 7
-TRIM_SWITCH_CYCLE = 3
-LONGEST_TRIM_FRAME = 8
+TRIM_SWITCH_CYCLE = 2
+LONGEST_TRIM_FRAME = 7
 SETTLE = 2e-6
-SAVED = ["v(cal_out)", "v(xdut.comp_en)", "v(xdut.topmp)", "v(xdut.topmn)"]
+# cal_out is read this long after the decision edge, past the bridges' delays and edges
+READ_DELAY = 30e-9
+# the plates are read this long before the comparator's strobe starts
+BEFORE_STROBE = 1e-9
+SAVED = ["v(cal_out)", "v(xdut.comp_en)", "v(xdut.xcomp.strobe)", "v(xdut.topmp)", "v(xdut.topmn)"]
 SAVED += [f"v(code{i})" for i in range(9, -1, -1)]
 
 
@@ -68,7 +72,11 @@ def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
 
 
 class Converter:
-    """Drives the converter deck through trim frames and conversions."""
+    """Drives the converter deck through trim frames and conversions.
+
+    Trim frames run back to back: each decision edge starts the next frame, whose
+    cal_count is set while it samples. A new bit or direction restarts the frame.
+    """
 
     def __init__(self, workdir: Path, header: str, netlist: str, root: Path,
                  vdd: float, vref: float, timeout_s: float = 900.0):
@@ -77,6 +85,9 @@ class Converter:
         self.started = False
         self.counts = [0, 0, 0, 0, 0]
         self.frames: list[str] = []
+        self.frame: Optional[tuple[int, int]] = None
+        self.frame_start = 0.0
+        self.counts_taken = True
         image = root / "build" / "rtl" / "dansar_cosim.vvp"
         if not image.is_file():
             raise SessionError(f"missing {image}: build the sequencer first (make rtl)")
@@ -117,7 +128,11 @@ class Converter:
             self.set_pin(f"{prefix}{bit}", bool((value >> bit) & 1))
 
     def write(self, counts: Sequence[int]) -> None:
-        """Sets the five trim counts, bit 5 first, as signed 5-bit pin fields."""
+        """Sets the five trim counts, bit 5 first, as signed 5-bit pin fields.
+
+        The sequencer takes them at the start of a frame, so the next frame that
+        starts after a new bit or direction is set uses them.
+        """
         for index, count in enumerate(counts):
             if not -16 <= count <= 15:
                 raise ValueError(f"count {count} of bit {5 + index} does not fit the pins")
@@ -125,23 +140,20 @@ class Converter:
             for bit in range(5):
                 self.set_pin(f"trim{5 * index + bit}", bool((field >> bit) & 1))
         self.counts = list(counts)
+        self.counts_taken = False
 
     def set_input(self, vdiff: float) -> None:
         self.session.command(f"alter vinps dc={0.5 + vdiff / 2:.9g}",
                              f"alter vinns dc={0.5 - vdiff / 2:.9g}")
 
-    def _release(self) -> float:
-        """Releases reset; returns the rising edge that starts cycle 0."""
+    def _next_edge(self) -> float:
+        """Starts the sequencer if needed; returns the next rising edge, where a restart lands."""
         if not self.started:
             # the sequencer's registers are unknown until a reset is seen, and the bias
             # settles meanwhile
             self.run_until(SETTLE)
-        self.set_pin("rst_n", True)
+            self.set_pin("rst_n", True)
         return math.ceil((self.now() + 20e-9) / PERIOD) * PERIOD
-
-    def _reset(self) -> None:
-        self.set_pin("rst_n", False)
-        self.run_until(self.now() + 20e-9)
 
     # trim frames
     def trim_frame(self, bit: Optional[int], direction: int, half_counts: int,
@@ -149,27 +161,64 @@ class Converter:
         """One trim measurement; returns cal_out and, if asked, the plate step in volts."""
         if not -64 <= half_counts <= 63:
             raise ValueError(f"cal_count {half_counts} out of range")
-        self.set_pin("cal_en", True)
-        self.set_word("cal_bit", OFFSET_SELECT if bit is None else bit - 5, 3)
-        self.set_pin("cal_dir", bool(direction))
+        select = OFFSET_SELECT if bit is None else bit - 5
         self.set_word("cal_count", half_counts & 0x7F, 7)
-        start = self._release()
+        if self.frame != (select, direction):
+            # cal_en, cal_bit or cal_dir changed: the sequencer restarts the frame at the next edge
+            self.set_pin("cal_en", True)
+            self.set_word("cal_bit", select, 3)
+            self.set_pin("cal_dir", bool(direction))
+            self.frame_start = self._next_edge()
+        elif not self.counts_taken:
+            # the running frame took the trim pins before they changed, so it is let run out
+            self._finish_frame(self.frame_start)
+        self.frame = (select, direction)
+        self.counts_taken = True
+        start = self.frame_start
+
+        decision, cycle, strobe_rise = self._finish_frame(start)
+        step = None
+        if plates:
+            before = start + TRIM_SWITCH_CYCLE * PERIOD - 5e-9
+            after = self.strobe_time(start + cycle * PERIOD + HALF) - BEFORE_STROBE
+            step = self._plates_at(after) - self._plates_at(before)
+        self.frames.append(f"{bit} {direction} {half_counts} {decision} {strobe_rise:.9g}")
+        return decision, step
+
+    def _finish_frame(self, start: float) -> tuple[int, int, float]:
+        """Runs the frame that started at `start` to its decision edge, which starts the next.
+
+        Returns the decision, the strobe cycle and the time comp_en rose.
+        """
+        if self.now() < start + 100e-9:
+            # after a restart comp_en may still be high from a conversion before cycle 0
+            self.run_until(start + 100e-9)
         strobe_rise = self.run_until(start + LONGEST_TRIM_FRAME * PERIOD,
                                      f"v(xdut.comp_en) > {self.vdd / 2:.6g}")
         cycle = round((strobe_rise - start) / PERIOD)
         if strobe_rise >= start + LONGEST_TRIM_FRAME * PERIOD - 1e-9 or cycle < TRIM_SWITCH_CYCLE:
             raise SessionError(f"no strobe in the trim frame starting at {start:.9g} s")
         decision_edge = start + (cycle + 1) * PERIOD
-        self.run_until(decision_edge + 100e-9)
-        decision = int(self.session.last("v(cal_out)") > self.vdd / 2)
-        step = None
-        if plates:
-            before = start + TRIM_SWITCH_CYCLE * PERIOD - 5e-9
-            after = start + cycle * PERIOD + HALF + 2.5e-9
-            step = self._plates_at(after) - self._plates_at(before)
-        self._reset()
-        self.frames.append(f"{bit} {direction} {half_counts} {decision} {strobe_rise:.9g}")
-        return decision, step
+        self.run_until(decision_edge + READ_DELAY)
+        self.frame_start = decision_edge
+        return int(self.session.last("v(cal_out)") > self.vdd / 2), cycle, strobe_rise
+
+    def strobe_time(self, falling_edge: float) -> float:
+        """When the comparator's strobe rises through mid-supply after a falling clock edge."""
+        output = self.session.command(
+            f"meas tran dansar_strobe when v(xdut.xcomp.strobe)={self.vdd / 2:.6g} rise=1 "
+            f"from={falling_edge:.12g}",
+            "echo @@dansar-value@@ $&dansar_strobe")
+        for line in output:
+            if line.startswith("@@dansar-value@@"):
+                try:
+                    when = float(line.split()[1])
+                except (IndexError, ValueError):
+                    break
+                if falling_edge < when < falling_edge + HALF:
+                    return when
+                break
+        raise SessionError(f"no strobe after the falling edge at {falling_edge:.9g} s")
 
     def _plates_at(self, when: float) -> float:
         return self.session.at("v(xdut.topmp)", when) - self.session.at("v(xdut.topmn)", when)
@@ -181,8 +230,9 @@ class Converter:
     def convert(self, inputs: Sequence[float]) -> tuple[list[int], float]:
         """Converts DC inputs back to back; returns the codes and the array attenuation."""
         self.set_pin("cal_en", False)
+        self.frame = None
         self.set_input(inputs[0])
-        start = self._release()
+        start = self._next_edge()
         codes = []
         gain = math.nan
         for index, vdiff in enumerate(inputs):
@@ -200,7 +250,6 @@ class Converter:
             codes.append(code)
             if index + 1 < len(inputs):
                 self.set_input(inputs[index + 1])
-        self._reset()
         return codes, gain
 
 

@@ -3,6 +3,8 @@
 from __future__ import annotations
 
 import math
+import re
+from pathlib import Path
 from typing import Iterable, Sequence
 
 CODES = 1024
@@ -43,6 +45,21 @@ def code_error(codes: Sequence[float], ideal: Sequence[int]) -> int:
     return int(max(abs(m - e) for m, e in zip(measured, expected)))
 
 
+def code_error_offset_removed(codes: Sequence[float], ideal: Sequence[int], offset_lsb: float) -> float:
+    """Largest |code - ideal code + offset| over paired conversions.
+
+    A comparator offset of `offset_lsb` at the input (positive raises every threshold)
+    lowers each code by about that much, so adding it back leaves the trim chain's share.
+    """
+    measured = _finite_codes(codes)
+    expected = _finite_codes(ideal)
+    if len(measured) != len(expected):
+        raise ValueError(f"{len(measured)} codes for {len(expected)} inputs")
+    if not math.isfinite(offset_lsb):
+        raise ValueError(f"offset {offset_lsb!r} is not a number")
+    return max(abs(m - e + offset_lsb) for m, e in zip(measured, expected))
+
+
 def mean_shift(quiet: Sequence[float], disturbed: Sequence[float]) -> float:
     """|mean of the disturbed codes - mean of the quiet codes|, in LSB."""
     a = _finite_codes(quiet)
@@ -55,6 +72,31 @@ def rms_spread(codes: Sequence[float]) -> float:
     values = _finite_codes(codes)
     mean = sum(values) / len(values)
     return math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
+
+
+def rms_change(quiet: Sequence[float], disturbed: Sequence[float]) -> float:
+    """Rms of the per-input code change, disturbed less quiet, over paired conversions."""
+    a = _finite_codes(quiet)
+    b = _finite_codes(disturbed)
+    if len(a) != len(b):
+        raise ValueError(f"{len(b)} disturbed codes for {len(a)} quiet ones")
+    return math.sqrt(sum((y - x) ** 2 for x, y in zip(a, b)) / len(a))
+
+
+CONVERSION_LINE = re.compile(r"^conversion\s+(\d+)\s+code\s+(\S+)\s*$")
+
+
+def conversion_codes(log: Path, count: int) -> list[float]:
+    """Codes that a deck echoed as 'conversion K code C', for K from 0 to count - 1."""
+    codes: dict[int, float] = {}
+    for line in Path(log).read_text().splitlines():
+        found = CONVERSION_LINE.match(line.strip().strip('"'))
+        if found:
+            codes[int(found.group(1))] = float(found.group(2))
+    missing = [k for k in range(count) if k not in codes]
+    if missing:
+        raise ValueError(f"no code for conversions {missing} in {log}")
+    return [codes[k] for k in range(count)]
 
 
 def plate_step_lsb(before: float, after: float, gain: float, vref: float) -> float:

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import dataclasses
+import itertools
 import math
 import numbers
 from typing import Callable, Optional, Sequence
@@ -16,6 +17,18 @@ CAL_COUNT_MIN = -64
 CAL_COUNT_MAX = 63
 COUNT_MIN = -16
 COUNT_MAX = 15
+
+# Search windows in half counts. The offset search starts within the offset budget, the
+# first search of a bit within the weight-error budget around the offset, and the second
+# around the flip that the first flip and the offset predict. A search that finds its flip
+# against a window's edge goes on past it.
+OFFSET_WINDOW = 16
+FIRST_WINDOW = 7
+SECOND_WINDOW = 2
+
+# Largest estimated relative residual, in counts, that the joint choice of counts accepts
+# freely. A centre is known to a quarter count, so the true residual can reach one count.
+RELATIVE_BOUND = 0.75
 
 Measure = Callable[[Optional[int], int, int], int]
 Write = Callable[[Sequence[int]], None]
@@ -36,12 +49,15 @@ class TrimResult:
 
     Flip points and the offset are in half counts of cal_count. A flip point is the
     centre of the step between the two cal_count values where the decision changed.
+    `searched` holds the counts written one bit at a time during the searches, and
+    `counts` the ones chosen together at the end.
     """
 
     counts: dict[int, int]
     offset_half_counts: float
     flips: dict[int, tuple[float, float]]
     measurements: int
+    searched: dict[int, int] = dataclasses.field(default_factory=dict)
 
     @property
     def pins(self) -> list[int]:
@@ -96,16 +112,29 @@ def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[
     write(pin_counts(counts))
 
     # Offset, with nothing flipped
-    offset = _search(lambda half_counts: decide(OFFSET, 0, half_counts), OFFSET, 0)
+    offset = _search(lambda half_counts: decide(OFFSET, 0, half_counts), OFFSET, 0,
+                     (-OFFSET_WINDOW, OFFSET_WINDOW))
 
     flips: dict[int, tuple[float, float]] = {}
     for bit in BITS:
         counts[bit] = 0
         write(pin_counts(counts))
 
+        # The flips lie at the weight error plus and minus the offset, so the first one
+        # and the offset predict the second
         found = {}
         for direction in directions:
-            found[direction] = _search(lambda half_counts: decide(bit, direction, half_counts), bit, direction)
+            if found:
+                (other, flip), = found.items()
+                centre = flip - 2 * offset if other == 0 else flip + 2 * offset
+                width = SECOND_WINDOW
+            else:
+                centre = offset
+                width = FIRST_WINDOW
+            centre = min(max(centre, CAL_COUNT_MIN), CAL_COUNT_MAX)
+            window = (math.floor(centre) - width, math.ceil(centre) + width)
+            found[direction] = _search(lambda half_counts: decide(bit, direction, half_counts), bit, direction,
+                                       window)
         flips[bit] = (found[0], found[1])
 
         # The offset moves the two flips apart by the same amount, so their mean is free of it
@@ -119,26 +148,98 @@ def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[
         counts[bit] = count
         write(pin_counts(counts))
 
-    return TrimResult(counts=dict(counts), offset_half_counts=offset, flips=flips, measurements=taken)
+    centres = {bit: (flips[bit][0] + flips[bit][1]) / 4 for bit in BITS}
+    chosen = choose_counts(centres, counts)
+    if chosen != counts:
+        write(pin_counts(chosen))
+    return TrimResult(counts=chosen, offset_half_counts=offset, flips=flips, measurements=taken,
+                      searched=dict(counts))
 
 
-def _search(decision: Callable[[int], int], bit: Optional[int], direction: int) -> float:
+def absolute_errors(centres: dict[int, float], searched: dict[int, int]) -> dict[int, float]:
+    """Each bit's weight error against its binary weight, in counts, with no count applied.
+
+    Bit b was searched against the smaller bits with their searched counts, and its centre
+    is the count that matched it to them. With A the absolute errors, a bit's centre is
+    A_b less the sum of (A_k - searched_k) over the smaller trimmed bits, because the LSB
+    half and the redundant unit weigh the binary sum of everything below bit 5.
+    """
+    found: dict[int, float] = {}
+    for bit in BITS:
+        found[bit] = centres[bit] + sum(found[lower] - searched[lower] for lower in BITS if lower < bit)
+    return found
+
+
+def residuals(absolute: dict[int, float], counts: dict[int, int]) -> tuple[dict[int, float], dict[int, float]]:
+    """Absolute and relative residuals in counts for the given counts.
+
+    The relative residual is what a flip of the bit against all smaller ones shows.
+    """
+    left = {bit: absolute[bit] - counts[bit] for bit in BITS}
+    relative = {bit: left[bit] - sum(left[lower] for lower in BITS if lower < bit) for bit in BITS}
+    return left, relative
+
+
+def choose_counts(centres: dict[int, float], searched: dict[int, int]) -> dict[int, int]:
+    """The five counts chosen together.
+
+    Counts chosen one bit at a time leave each bit within 0.75 count of the bits below,
+    but a residual at bit 5 is copied into every larger bit, so the top codes move by
+    several LSB. Among the counts near each bit's absolute error that keep every relative
+    residual within RELATIVE_BOUND, we take those with the smallest absolute residual.
+    """
+    absolute = absolute_errors(centres, searched)
+    choices = []
+    for bit in BITS:
+        # the searched counts are a candidate, so some choice always meets the bound
+        near = set(range(math.floor(absolute[bit]) - 1, math.ceil(absolute[bit]) + 2)) | {searched[bit]}
+        choices.append(sorted(count for count in near if COUNT_MIN <= count <= COUNT_MAX))
+
+    best, best_cost = dict(searched), None
+    for candidate in itertools.product(*choices):
+        counts = dict(zip(BITS, candidate))
+        left, relative = residuals(absolute, counts)
+        worst_relative = max(abs(relative[bit]) for bit in BITS)
+        cost = (max(worst_relative, RELATIVE_BOUND), max(abs(left[bit]) for bit in BITS),
+                sum(left[bit] ** 2 + relative[bit] ** 2 for bit in BITS))
+        if best_cost is None or cost < best_cost:
+            best, best_cost = counts, cost
+    return best
+
+
+def _search(decision: Callable[[int], int], bit: Optional[int], direction: int,
+            window: tuple[int, int] = (CAL_COUNT_MIN, CAL_COUNT_MAX)) -> float:
     """Binary search of cal_count for the flip, in half counts.
 
     With direction 0 a larger cal_count fires more charge off the P plate, so the
     decision is 0 at the bottom of the range and 1 at the top. Direction 1 negates
-    cal_count and reverses that. The two ends are never measured. A search that
-    converges onto either end has its flip at or beyond that end, and this is an
-    error.
+    cal_count and reverses that. The ends of the window are taken as given, not
+    measured. A flip found against an end of the window is searched again out to
+    that end of cal_count, and a flip found against an end of cal_count is an error.
     """
     bottom = direction
-    low, high = CAL_COUNT_MIN, CAL_COUNT_MAX
-    while high - low > 1:
-        middle = (low + high) // 2
-        if decision(middle) == bottom:
-            low = middle
+    low, high = max(window[0], CAL_COUNT_MIN), min(window[1], CAL_COUNT_MAX)
+    if high - low < 2:
+        raise ValueError(f"search window {window} holds no value to measure")
+    measured = set()
+    reach = high - low
+    while True:
+        while high - low > 1:
+            middle = (low + high) // 2
+            measured.add(middle)
+            if decision(middle) == bottom:
+                low = middle
+            else:
+                high = middle
+
+        # past an edge of the window, by twice as far each time
+        if high not in measured and high < CAL_COUNT_MAX:
+            high = min(high + reach, CAL_COUNT_MAX)
+        elif low not in measured and low > CAL_COUNT_MIN:
+            low = max(low - reach, CAL_COUNT_MIN)
         else:
-            high = middle
+            break
+        reach *= 2
 
     for end in (CAL_COUNT_MIN, CAL_COUNT_MAX):
         if end in (low, high):

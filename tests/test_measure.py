@@ -64,7 +64,26 @@ def test_plate_step_scale_and_sign():
 
 
 def test_largest_magnitude_both_orders():
-    assert measure.largest_magnitude([0.1, -0.4, 0.3]) == pytest.approx(0.4)
-    assert measure.largest_magnitude([0.3, -0.4, 0.1][::-1]) == pytest.approx(0.4)
+    assert measure.largest_magnitude([0.1, 0.3, -0.4]) == pytest.approx(0.4)
+    assert measure.largest_magnitude([-0.4, 0.3, 0.1]) == pytest.approx(0.4)
+    assert measure.largest_magnitude([0.5, -0.2]) == pytest.approx(0.5)
+    assert measure.largest_magnitude([-0.2, 0.5]) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         measure.largest_magnitude([])
+
+
+def test_code_error_offset_removed_known_answer_and_sign():
+    # codes two below ideal from a +2 LSB offset, and one of them also one above from the trim
+    assert measure.code_error_offset_removed([62, 190], [64, 192], 2.0) == pytest.approx(0.0)
+    assert measure.code_error_offset_removed([62, 191], [64, 192], 2.0) == pytest.approx(1.0)
+    assert measure.code_error_offset_removed([191, 62], [192, 64], 2.0) == pytest.approx(1.0)
+    assert measure.code_error_offset_removed([62, 190], [64, 192], -2.0) == pytest.approx(4.0)
+
+
+def test_code_error_offset_removed_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.code_error_offset_removed([64, 192], [64], 0.0)
+    with pytest.raises(ValueError):
+        measure.code_error_offset_removed([64], [64], math.nan)
+    with pytest.raises(ValueError):
+        measure.code_error_offset_removed([], [], 0.0)

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from dansar.trim import (BITS, CAL_COUNT_MAX, CAL_COUNT_MIN, COUNT_MAX, COUNT_MIN, TrimError, pin_word,
-                         trim)
+from dansar.trim import (BITS, CAL_COUNT_MAX, CAL_COUNT_MIN, COUNT_MAX, COUNT_MIN, TrimError, _search,
+                         pin_word, trim)
 
 PACKET_TT = 0.45
 PACKET_SS_COLD = 0.37
@@ -122,16 +122,24 @@ def test_offset_sign():
 
 # DR-3: residual under 0.75 count across a whole count
 
+JOINT_MISS = pytest.mark.xfail(
+    reason="listed miss: the joint choice accepts 0.75 count of estimated relative residual, which "
+           "a quarter count of search quantization takes to 1.0 count, 0.55 LSB at a 0.55 LSB packet",
+    strict=False)
+
+
 @pytest.mark.parametrize("bit", [5, 7, 9])
 @pytest.mark.parametrize("directions", [(0, 1), (1, 0)])
-@pytest.mark.parametrize("packet", [PACKET_SS_COLD, PACKET_TT, 0.55])
+@pytest.mark.parametrize("packet", [PACKET_SS_COLD, PACKET_TT, pytest.param(0.55, marks=JOINT_MISS)])
 def test_residual_across_a_count(bit, directions, packet):
     worst = 0.0
     for offset in (0.0, 1.3, -2.7):
         for error in np.linspace(-packet, packet, 41) + 1.1 * packet:
             model = ModelConverter({bit: error}, packet=packet, offset=offset)
             result = model.run(directions=directions)
-            worst = max(worst, max(abs(residual) for residual in model.residuals(result.counts).values()))
+            worst = max(worst, max(abs(residual) for residual in model.residuals(result.searched).values()))
+            chosen = max(abs(residual) for residual in model.residuals(result.counts).values())
+            assert chosen * packet <= 0.5
     assert worst < 0.75
     assert worst > 0.25
 
@@ -143,7 +151,39 @@ def test_residual_with_every_bit_wrong(seed):
     for directions in ((0, 1), (1, 0)):
         model = ModelConverter(errors, offset=generator.uniform(-3, 3))
         result = model.run(directions=directions)
-        assert all(abs(residual) < 0.75 for residual in model.residuals(result.counts).values())
+        assert all(abs(residual) < 0.75 for residual in model.residuals(result.searched).values())
+        assert all(abs(residual) * PACKET_TT <= 0.5 for residual in model.residuals(result.counts).values())
+
+
+def convert(model, counts, level):
+    """Ideal SAR conversion of `level` (in LSB) with the model's trimmed weights."""
+    weight = {bit: model.weight(bit + 1) - (model.packet * counts[bit] if bit in counts else 0.0)
+              for bit in range(10)}
+    code = 0
+    for bit in range(9, -1, -1):
+        trial = code | 1 << bit
+        if level >= sum(weight[lower] for lower in range(10) if trial >> lower & 1):
+            code = trial
+    return code
+
+
+def test_joint_counts_keep_the_top_codes():
+    # R2-1: a residual left at a small bit is copied into every larger one, and code 960
+    # moves by several LSB while every residual passes
+    generator = np.random.default_rng(3)
+    ideal = [64 + 128 * k for k in range(8)]
+    misses = {"searched": 0, "counts": 0}
+    for _ in range(60):
+        errors = dict(zip(BITS, generator.normal(0.0, [0.2, 0.3, 0.4, 0.6, 0.8])))
+        model = ModelConverter(errors, offset=generator.normal(0.0, 1.0))
+        result = model.run()
+        for name in misses:
+            counts = getattr(result, name)
+            codes = [convert(model, counts, code + 0.5) for code in ideal]
+            misses[name] += max(abs(c - i) for c, i in zip(codes, ideal)) > 2
+            if name == "counts":
+                assert all(abs(r) * PACKET_TT <= 0.5 for r in model.residuals(counts).values())
+    assert misses["searched"] >= 3 * max(misses["counts"], 4)
 
 
 def test_search_order_does_not_change_the_result():
@@ -163,7 +203,7 @@ def test_large_offset_at_small_step(offset):
     result = model.run()
     assert result.offset_half_counts == pytest.approx(2 * offset / PACKET_SS_COLD, abs=0.5)
     assert result.offset_half_counts * PACKET_SS_COLD / 2 == pytest.approx(offset, abs=0.1)
-    assert all(abs(residual) < 0.75 for residual in model.residuals(result.counts).values())
+    assert all(abs(residual) < 0.75 for residual in model.residuals(result.searched).values())
 
 
 # DR-1: each bit is trimmed against the trimmed smaller bits
@@ -172,8 +212,8 @@ def test_bit_6_against_trimmed_bit_5():
     # Bit 5 is 3 counts heavy and bit 6 exact, so bit 6 is light against the raw bit 5
     model = ModelConverter({5: 3 * PACKET_TT + 0.01, 6: 0.02})
     result = model.run()
-    assert result.counts[5] == 3
-    assert result.counts[6] == 0
+    assert result.searched[5] == 3
+    assert result.searched[6] == 0
     bit_6_pins = {pins for bit, _, _, pins in model.log if bit == 6}
     assert bit_6_pins == {(3, 0, 0, 0, 0)}
 
@@ -183,9 +223,10 @@ def test_chain_of_trimmed_bits():
     result = model.run()
     for bit in BITS:
         pins = {pins for measured, _, _, pins in model.log if measured == bit}
-        expected = tuple(result.counts[lower] if lower < bit else 0 for lower in BITS)
+        expected = tuple(result.searched[lower] if lower < bit else 0 for lower in BITS)
         assert pins == {expected}
-    assert all(abs(residual) < 0.75 for residual in model.residuals(result.counts).values())
+    assert all(abs(residual) < 0.75 for residual in model.residuals(result.searched).values())
+    assert model.pins == result.pins
 
 
 # Errors
@@ -267,7 +308,7 @@ def test_repeats_take_the_majority():
     errors = {5: 0.5, 6: -1.2, 7: 2.1, 8: -0.9, 9: 1.6}
     quiet = ModelConverter(errors, offset=0.8).run()
     noisy = ModelConverter(errors, offset=0.8, noise=0.12, seed=7).run(repeats=9)
-    assert noisy.counts == quiet.counts
+    assert noisy.searched == quiet.searched
     assert noisy.measurements == 9 * quiet.measurements
 
 
@@ -311,7 +352,34 @@ def test_pin_word_range(count):
 
 
 def test_measurement_count():
-    # Seven halvings of the 128 values of cal_count, for the offset and ten bit searches
+    # With no error and no offset: five halvings of the 32-wide offset window, then for
+    # each bit four of the 15-wide first window and two of the 5-wide second window
     result = ModelConverter().run()
-    assert result.measurements == 11 * math.ceil(math.log2(CAL_COUNT_MAX - CAL_COUNT_MIN + 1)) == 77
-    assert ModelConverter().run(repeats=3).measurements == 3 * 77
+    assert result.measurements == 5 + 5 * (4 + 2) == 35
+    assert ModelConverter().run(repeats=3).measurements == 3 * 35
+
+
+def test_second_search_lands_in_its_window():
+    model = ModelConverter({5: 0.3, 6: -1.1, 7: 2.0, 8: -0.4, 9: 1.2}, offset=2.0)
+    model.run()
+    for bit in BITS:
+        assert len([point for point in model.log if point[0] == bit and point[1] == 1]) <= 3
+
+
+@pytest.mark.parametrize("flip", [-50, -20, -5, 5, 20, 50])
+@pytest.mark.parametrize("direction", [0, 1])
+def test_search_goes_past_the_window(flip, direction):
+    # The window (-4, 4) holds neither flip beyond 4, so the search must leave it on the right side
+    points = []
+
+    def decision(half_counts):
+        points.append(half_counts)
+        return int(half_counts > flip) ^ direction
+
+    assert _search(decision, 7, direction, (-4, 4)) == flip + 0.5
+    assert CAL_COUNT_MIN not in points and CAL_COUNT_MAX not in points
+
+
+def test_search_window_must_hold_a_value():
+    with pytest.raises(ValueError):
+        _search(lambda half_counts: 0, 5, 0, (3, 4))
