@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl test demo signoff clean
+.PHONY: all deps rtl test demo signoff crossed clean
 
 all: rtl
 
@@ -24,6 +24,21 @@ demo: rtl
 
 signoff: rtl
 	signoff run signoff/dansar.toml -j $(JOBS)
+
+# Block benches at the corners of benches/crossed.toml, outside CI (make -j crossed).
+# One bench runs its corners in turn, because a run empties the bench's folder first.
+CROSSED_BENCHES := sampler comparator_check comparator_noise startup ci_packet
+CROSSED_CORNERS := ss_hot ff_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.log)
+	grep -h "^row" $^
+
+build/crossed/%.log: rtl
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+	    signoff sim benches/crossed.toml $* --corner $$corner --samples 0 || true; \
+	done > $@.part 2>&1
+	mv $@.part $@
 
 clean:
 	rm -rf build
