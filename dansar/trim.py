@@ -116,26 +116,29 @@ def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[
                      (-OFFSET_WINDOW, OFFSET_WINDOW))
 
     flips: dict[int, tuple[float, float]] = {}
+    seen_offset = offset
     for bit in BITS:
         counts[bit] = 0
         write(pin_counts(counts))
 
         # The flips lie at the weight error plus and minus the offset, so the first one
-        # and the offset predict the second
+        # and the offset predict the second. The offset that the frames show can move with
+        # the array state, so each bit starts from the one that the bit before showed.
         found = {}
         for direction in directions:
             if found:
                 (other, flip), = found.items()
-                centre = flip - 2 * offset if other == 0 else flip + 2 * offset
+                centre = flip - 2 * seen_offset if other == 0 else flip + 2 * seen_offset
                 width = SECOND_WINDOW
             else:
-                centre = offset
+                centre = seen_offset
                 width = FIRST_WINDOW
             centre = min(max(centre, CAL_COUNT_MIN), CAL_COUNT_MAX)
             window = (math.floor(centre) - width, math.ceil(centre) + width)
             found[direction] = _search(lambda half_counts: decide(bit, direction, half_counts), bit, direction,
                                        window)
         flips[bit] = (found[0], found[1])
+        seen_offset = (found[0] - found[1]) / 2
 
         # The offset moves the two flips apart by the same amount, so their mean is free of it
         centre = (found[0] + found[1]) / 2

@@ -309,7 +309,9 @@ def test_repeats_take_the_majority():
     quiet = ModelConverter(errors, offset=0.8).run()
     noisy = ModelConverter(errors, offset=0.8, noise=0.12, seed=7).run(repeats=9)
     assert noisy.searched == quiet.searched
-    assert noisy.measurements == 9 * quiet.measurements
+    # near a flip the noise can still move a search point, and with it the next window
+    assert noisy.measurements % 9 == 0
+    assert abs(noisy.measurements / 9 - quiet.measurements) <= 6
 
 
 def test_one_wrong_vote_in_three_is_outvoted():
@@ -364,6 +366,26 @@ def test_second_search_lands_in_its_window():
     model.run()
     for bit in BITS:
         assert len([point for point in model.log if point[0] == bit and point[1] == 1]) <= 3
+
+
+def test_windows_follow_an_offset_that_moves_with_the_state():
+    # The offset frame shows 1.5 LSB more offset than the bit frames, as a kick that
+    # depends on the array state would; the counts must not change and the windows
+    # must catch up after the first bit
+    errors = {5: 0.3, 6: -0.6, 7: 0.9, 8: -0.2, 9: 0.5}
+    plain = ModelConverter(errors, offset=0.5)
+    shifted = ModelConverter(errors, offset=0.5)
+    measure = shifted.measure
+
+    def offset_frame_moved(bit, direction, half_counts):
+        if bit is None:
+            return int(-shifted.packet * half_counts / 2 + 2.0 < 0)
+        return measure(bit, direction, half_counts)
+
+    expected = plain.run()
+    result = trim(offset_frame_moved, shifted.write)
+    assert result.counts == expected.counts
+    assert result.measurements <= expected.measurements + 8
 
 
 @pytest.mark.parametrize("flip", [-50, -20, -5, 5, 20, 50])
