@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl test demo signoff clean
+.PHONY: all deps rtl layout test demo signoff clean
 
 all: rtl
 
@@ -13,6 +13,10 @@ deps:
 
 rtl:
 	$(MAKE) -C rtl cosim
+
+# Drawn leaves for sign-off, written to build/layout
+layout:
+	$(PYTHON) layout/core.py
 
 test: rtl
 	$(MAKE) -C rtl test

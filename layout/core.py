@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""DANSAR drawn leaves: the bridge capacitors, the ci-cell array and ci_bias."""
+
+import argparse
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+# bridge
+BRIDGE_CAP = 2.045        # capm side, the schematic's 2.046 um on the 5 nm grid
+BRIDGE_GAP = 1.6          # between the two bottom plates
+
+# ci-cell array
+CELL_W = 2.0              # injection NMOS
+CELL_L = 1.0
+CELL_CAP = 1.0            # node MIM side
+CELL_PITCH = 2.6          # unit cell width, P and N alternate
+ROW_HEIGHT = 4.2          # a row of up to eight tracks
+TRACK_PITCH = 0.4
+BUS_PITCH = 0.4
+
+# One bank, bottom row first: groups 0 to 4, the half cell's lower and upper unit (L, U)
+# and dummies (D). Every group is point-symmetric about the bank centre, except group 0.
+BANK_PLAN = [
+    ["g3", "g3", "g3", "g3"],
+    ["g4", "g4", "g4", "g4"],
+    ["g4", "g4", "g4", "g4"],
+    ["g2", "g1", "D", "g2"],
+    ["g0", "L", "U", "D"],
+    ["g2", "D", "g1", "g2"],
+    ["g4", "g4", "g4", "g4"],
+    ["g4", "g4", "g4", "g4"],
+    ["g3", "g3", "g3", "g3"],
+]
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "boundary": (235, 4),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    """One cell and the shapes drawn into it, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def label(self, metal, text, x, y):
+        index = self.layout.layer(*LABELS[metal])
+        self.cell.shapes(index).insert(db.DText(text, snap(x), snap(y)))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
+    def bbox(self):
+        box = self.cell.dbbox()
+        return box.left, box.bottom, box.right, box.top
+
+
+def cuts(start, stop, size, space, margin):
+    """Centres of a row of cuts between start and stop, centred, at least margin inside."""
+    room = stop - start - 2 * margin
+    count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
+    span = count * size + (count - 1) * space
+    first = start + (stop - start - span) / 2 + size / 2
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+# contacts and vias
+def via3_array(d, x1, y1, x2, y2, margin=0.2):
+    """Via3 cuts inside a box, and the bounding box of the cuts."""
+    xs = cuts(x1, x2, 0.2, 0.2, margin)
+    ys = cuts(y1, y2, 0.2, 0.2, margin)
+    for x in xs:
+        for y in ys:
+            d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    return (xs[0] - 0.1, ys[0] - 0.1, xs[-1] + 0.1, ys[-1] + 0.1)
+
+
+def licon_column(d, x, y1, y2, margin=0.06):
+    """Licons centred on x between y1 and y2, with li over them; returns the li box."""
+    ys = cuts(y1, y2, 0.17, 0.17, margin)
+    for y in ys:
+        d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return d.box("li", x - 0.085, ys[0] - 0.085 - 0.08, x + 0.085, ys[-1] + 0.085 + 0.08)
+
+
+def mcon_stripe(d, x, y1, y2):
+    """Mcons on an li column and a met1 stripe over them; returns the stripe."""
+    ys = cuts(y1, y2, 0.17, 0.19, 0.0)
+    for y in ys:
+        d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return d.box("met1", x - 0.13, ys[0] - 0.145, x + 0.13, ys[-1] + 0.145)
+
+
+def mcon(d, x, y):
+    x, y = snap(x), snap(y)
+    d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box("met1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+
+
+def via1(d, x, y):
+    x, y = snap(x), snap(y)
+    d.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    d.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(d, x, y):
+    x, y = snap(x), snap(y)
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(d, x, y):
+    x, y = snap(x), snap(y)
+    d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    d.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# devices
+def mos(d, kind, x, y, w, l):
+    """One gate finger with its diffusion lower left at (x, y), the gate contacted above.
+
+    Returns the centres of the source and drain contact columns, the gate contact and the
+    top of the drawing."""
+    length = 0.29 + l + 0.29
+    d.box("diff", x, y, x + length, y + w)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    d.box(implant, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    source = x + 0.145
+    drain = x + length - 0.145
+    for column in (source, drain):
+        licon_column(d, column, y, y + w)
+
+    # gate with its contact row above the diffusion
+    gate = x + 0.29 + l / 2
+    head = y + w + 0.19
+    d.box("poly", x + 0.29, y - 0.13, x + 0.29 + l, head + 0.17 + 0.05)
+    xs = cuts(x + 0.29, x + 0.29 + l, 0.17, 0.17, 0.08)
+    for cut in xs:
+        d.box("licon", cut - 0.085, head, cut + 0.085, head + 0.17)
+    d.box("npc", xs[0] - 0.185, head - 0.1, xs[-1] + 0.185, head + 0.27)
+    d.box("li", xs[0] - 0.165, head, xs[-1] + 0.165, head + 0.17)
+    return {"source": source, "drain": drain, "gate": gate, "gate_y": head + 0.085,
+            "top": head + 0.27, "bottom": y, "contacts": (y, y + w)}
+
+
+def ptap(d, x1, x2, y):
+    """A substrate tap stripe from x1 to x2 with its bottom at y; returns its li box."""
+    d.box("tap", x1, y, x2, y + 0.41)
+    d.box("psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
+    for x in cuts(x1, x2, 0.17, 0.17, 0.12):
+        d.box("licon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
+    return d.box("li", x1 + 0.035, y + 0.12, x2 - 0.035, y + 0.29)
+
+
+def cap_mim_m3_1(d, x, y, w, l):
+    """A MIM capacitor with its capm at (x, y); met4 on the top plate, met3 as the bottom plate."""
+    d.box("capm", x, y, x + w, y + l)
+    d.box("met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+
+    # Met4 covers the cuts alone: a top plate set back from the capm edge couples less
+    # to the bottom plate.
+    x1, y1, x2, y2 = via3_array(d, x, y, x + w, y + l)
+    return d.box("met4", x1 - 0.07, y1 - 0.07, x2 + 0.07, y2 + 0.07)
+
+
+# bridge
+def bridge(layout):
+    d = Drawing(layout, "bridge")
+    side = BRIDGE_CAP
+    pitch = side + 0.28 + BRIDGE_GAP
+    for index, (top, bottom) in enumerate((("toplp", "topmp"), ("topln", "topmn"))):
+        x = index * pitch
+        plate = cap_mim_m3_1(d, x, 0, side, side)
+
+        # top plate up to the LSB side, bottom plate down to the MSB side
+        middle = x + side / 2
+        d.box("met4", middle - 0.25, plate[3] - 0.1, middle + 0.25, side + 1.2)
+        d.label("met4", top, middle, side + 0.9)
+        d.box("met3", x - 0.14, -1.2, x + side + 0.14, 0)
+        d.label("met3", bottom, middle, -0.9)
+    return d
+
+
+# ci-cell array
+def cell_nets(kind, bank):
+    """Nets of a unit cell's source, gate, drain and capacitor top plate, and its bottom plate."""
+    top = "top" + bank
+    if kind.startswith("g"):
+        node = f"{bank}node{kind[1]}"
+        return {"source": node, "gate": f"{bank}gate{kind[1]}", "drain": top, "plate": node}, "vssa"
+    gate, node, middle, stack = (f"{bank}half_{name}" for name in ("gate", "node", "middle", "stack"))
+    if kind == "U":
+        return {"source": stack, "gate": gate, "drain": top, "plate": node}, middle
+    return {"source": node, "gate": gate, "drain": stack, "plate": middle}, "vssa"
+
+
+def track_heights(count):
+    heights = [0.25, 0.65]
+    while len(heights) < count:
+        heights.append(2.0 + TRACK_PITCH * (len(heights) - 2))
+    return heights
+
+
+def row_nets(kinds):
+    """Track order of a row: the top plates low, the half cell's middle nodes next to its capacitors."""
+    nets = []
+    for bank, kind in kinds:
+        if kind != "D":
+            nets += [net for net in cell_nets(kind, bank)[0].values() if net not in nets]
+    tops = [net for net in nets if net.startswith("top")]
+    middles = [net for net in nets if net.endswith("middle")]
+    others = [net for net in nets if net not in tops + middles]
+    return tops + others[:2] + middles + others[2:]
+
+
+def unit_cell(d, x, y, height, kind, nets, tracks):
+    """One ci-cell at (x, y): the NMOS low, the MIM at the top, the node pad between them."""
+    device = mos(d, "nfet", x + 0.3, y + 0.85, CELL_W, CELL_L)
+    cap_x, cap_y = x + 0.8, y + height - 0.2 - CELL_CAP
+    cap_mim_m3_1(d, cap_x, cap_y, CELL_CAP, CELL_CAP)
+    pad_x, pad_y = x + 2.265, y + 1.4
+
+    # top plate over to the pad, or onto the vssa strip beside the capacitor
+    arm_y = cap_y + CELL_CAP / 2
+    d.box("met4", cap_x + CELL_CAP - 0.3, arm_y - 0.2, pad_x + 0.2, arm_y + 0.2)
+    low, high = device["contacts"]
+    if kind == "D":
+        via3(d, pad_x, arm_y)
+        for column in (device["source"], device["drain"]):
+            d.box("li", column - 0.085, y + 0.215, column + 0.085, low + 0.1)
+        d.box("li", device["gate"] - 0.085, y + 0.215, device["gate"] + 0.085, device["gate_y"])
+        return []
+
+    d.box("met4", pad_x - 0.2, pad_y, pad_x + 0.2, arm_y + 0.2)
+    via3(d, pad_x, pad_y)
+    via2(d, pad_x, pad_y)
+    via1(d, pad_x, pad_y)
+    stripes = {
+        "source": mcon_stripe(d, device["source"], low, high),
+        "drain": mcon_stripe(d, device["drain"], low, high),
+        "plate": (pad_x - 0.13, pad_y - 0.13, pad_x + 0.13, pad_y + 0.13),
+    }
+    mcon(d, device["gate"], device["gate_y"])
+    stripes["gate"] = (device["gate"] - 0.13, device["gate_y"] - 0.145, device["gate"] + 0.13, device["gate_y"] + 0.145)
+    ends = []
+    for terminal, stripe in stripes.items():
+        net = nets[terminal]
+        track = tracks[net]
+        centre = (stripe[0] + stripe[2]) / 2
+        d.box("met1", stripe[0], min(stripe[1], track - 0.16), stripe[2], max(stripe[3], track + 0.16))
+        via1(d, centre, track)
+        ends.append((net, centre))
+    return ends
+
+
+def ci_array(layout):
+    d = Drawing(layout, "ci_array")
+    columns = 2 * len(BANK_PLAN[0]) + 2
+    width = columns * CELL_PITCH
+    strips = db.Region()
+    gaps = db.Region()
+    left_ports = ["topp"] + [f"p{name}{group}" for name in ("gate", "node") for group in range(5)]
+    left_ports += ["phalf_gate", "phalf_node", "phalf_middle"]
+    right_ports = ["topn"] + ["n" + name[1:] for name in left_ports[1:]]
+    bus_x = {name: -0.6 - BUS_PITCH * index for index, name in enumerate(left_ports)}
+    bus_x.update({name: width + 0.6 + BUS_PITCH * index for index, name in enumerate(right_ports)})
+    vssa_left = -0.6 - BUS_PITCH * len(left_ports)
+    vssa_right = width + 0.6 + BUS_PITCH * len(right_ports)
+
+    def um(box):
+        return db.DBox(*box).to_itype(layout.dbu)
+
+    # rows, a dummy row below and above
+    plan = [["D"] * len(BANK_PLAN[0])] + BANK_PLAN + [["D"] * len(BANK_PLAN[0])]
+    y = 0.0
+    ends_by_row = []
+    for row, bank_row in enumerate(plan):
+        kinds = [pair for index in range(len(bank_row)) for pair in (("p", bank_row[index]), ("n", bank_row[index]))]
+        nets = row_nets(kinds)
+        heights = track_heights(len(nets))
+        height = max(ROW_HEIGHT, snap(heights[-1] + 0.25)) if nets else ROW_HEIGHT
+        tracks = {net: y + level for net, level in zip(nets, heights)}
+        ptap(d, 0.1, width - 0.1, y + 0.095)
+        d.box("li", vssa_left - 0.13, y + 0.215, vssa_right + 0.13, y + 0.385)
+        for x_bus in (vssa_left, vssa_right):
+            mcon(d, x_bus, y + 0.3)
+
+        ends = []
+        for column in range(columns):
+            x = column * CELL_PITCH
+            inner = 0 < column < columns - 1 and 0 < row < len(plan) - 1
+            bank, kind = kinds[column - 1] if inner else ("p", "D")
+            cell_net, bottom = cell_nets(kind, bank) if kind != "D" else ({}, "vssa")
+            ends += unit_cell(d, x, y, height, kind, cell_net, tracks)
+            cap_y = y + height - 0.2 - CELL_CAP
+            if bottom != "vssa":
+                # The upper half unit's bottom plate is an island of its own, and other metal3
+                # must keep 1.34 um from its capm.
+                gaps.insert(um((x + 0.8 - 1.34, cap_y - 1.34, x + 0.8 + CELL_CAP + 1.34, cap_y + CELL_CAP + 1.34)))
+                via_y = tracks[bottom]
+                assert y + 2.2 <= via_y - 0.2 and via_y + 0.2 <= cap_y - 0.14
+                d.box("met3", x + 0.66, via_y - 0.2, x + 0.94 + CELL_CAP, cap_y + CELL_CAP + 0.14)
+                via2(d, x + 1.3, via_y)
+                ends.append((bottom, x + 1.3))
+
+        # The bottom plates of a row share one strip of metal3. Strips stay under 3 um wide,
+        # which keeps the wide-metal spacing rules away from the node pads.
+        strips.insert(um((vssa_left - 0.5, cap_y - 0.14, vssa_right + 0.5, cap_y + CELL_CAP + 0.14)))
+
+        # tracks out to the buses, P nets left and N nets right
+        for net, level in tracks.items():
+            xs = [x_end for name, x_end in ends if name == net]
+            if net.endswith("stack"):
+                d.box("met2", min(xs) - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
+                continue
+            if net in bus_x and bus_x[net] < 0:
+                d.box("met2", bus_x[net] - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
+            else:
+                d.box("met2", min(xs) - 0.16, level - 0.07, bus_x[net] + 0.16, level + 0.07)
+            via1(d, bus_x[net], level)
+        y += height
+
+    # buses and the vssa plane
+    for name, x_bus in list(bus_x.items()) + [("vssa", vssa_left), ("vssa", vssa_right)]:
+        d.box("met1", x_bus - 0.13, 0, x_bus + 0.13, y)
+        d.label("met1", name, x_bus, y - 0.3)
+    for x_bus in (vssa_left, vssa_right):
+        strips.insert(um((x_bus - 0.5, 0, x_bus + 0.5, y)))
+        for level in (y / 4, y / 2, 3 * y / 4):
+            via1(d, x_bus, level)
+            via2(d, x_bus, level)
+    d.region("met3", strips - gaps)
+    return d
+
+
+CELLS = {"bridge": bridge, "ci_array": ci_array}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--out", default="build/layout")
+    arguments = parser.parse_args()
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        drawing = CELLS[name](layout)
+        path = Path(arguments.out) / f"{name}.gds"
+        layout.write(str(path))
+        left, bottom, right, top = drawing.bbox()
+        print(f"{name}: {right - left:.2f} x {top - bottom:.2f} um -> {path}")
+
+
+if __name__ == "__main__":
+    main()
