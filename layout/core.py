@@ -34,6 +34,39 @@ BANK_PLAN = [
     ["g3", "g3", "g3", "g3"],
 ]
 
+# ci_bias: every device as (drain, gate, source, finger width, length, fingers), one
+# letter each in the rows below; x is an end dummy on the row's bulk
+BIAS_DEVICES = {
+    "d": ("pgate", "pgate", "vdda", 5.0, 2.0, 4),        # Pdiode 20/2
+    "w": ("ngate", "pgate", "degen", 5.0, 2.0, 16),      # Pwide 80/2
+    "p": ("shift", "pgate", "vdda", 5.0, 2.0, 1),        # Preplica 5/2
+    "m": ("pgate", "ngate", "vssa", 2.0, 4.0, 1),        # Nmirror 2/4
+    "n": ("ngate", "ngate", "vssa", 2.0, 4.0, 1),        # Ndiode 2/4
+    "s": ("vb", "ngate", "vssa", 2.0, 4.0, 7),           # Nsink 14/4
+    "h": ("shift", "shift", "replica", 4.0, 2.0, 1),     # Nshift 4/2
+    "f": ("vdda", "shift", "vb", 4.0, 2.0, 28),          # Nfollow 112/2
+    "r": ("replica", "replica", "vssa", 18.5, 1.0, 20),  # Nreplica 370/1
+    "k": ("pgate", "kick", "vssa", 0.42, 1.0, 1),        # Nkick 0.42/1
+    "q": ("kick", "replica", "vssa", 4.0, 1.0, 1),       # Nquiet 4/1
+}
+BIAS_ROWS = [
+    ("nfet", "x" + "r" * 20 + "x"),
+    ("nfet", "x" + "f" * 14 + "x"),
+    ("nfet", "x" + "f" * 7 + "h" + "f" * 7 + "x"),
+    ("nfet", "xsssmsnsssx"),
+    ("nfet", "kq"),
+    ("res", ""),
+    ("pfet", "xwwdwwwwdwwpwwdwwwwdwwx"),
+]
+RES_W = 0.35
+RES_SEGMENTS = 10
+RES_SEGMENT_L = 25.0      # ten segments make the schematic's 250 um
+RES_SPACE = 0.48
+CAP_VB = 28.0             # Cvb side
+CAP_SHIFT = 20.0          # Cshift side
+CAP_START = 3.0           # Cstart side
+BIAS_BUSES = ["vssa", "vdda", "pgate", "ngate", "degen", "shift", "replica", "kick", "vb"]
+
 GRID = 0.005
 
 LAYERS = {
@@ -141,23 +174,23 @@ def via3(d, x, y):
 
 
 # devices
-def mos(d, kind, x, y, w, l):
+def mos(d, kind, x, y, w, l, implant=True):
     """One gate finger with its diffusion lower left at (x, y), the gate contacted above.
 
     Returns the centres of the source and drain contact columns, the gate contact and the
     top of the drawing."""
     length = 0.29 + l + 0.29
     d.box("diff", x, y, x + length, y + w)
-    implant = "nsdm" if kind == "nfet" else "psdm"
-    d.box(implant, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if implant:
+        d.box("nsdm" if kind == "nfet" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
     source = x + 0.145
     drain = x + length - 0.145
-    for column in (source, drain):
-        licon_column(d, column, y, y + w)
+    column = licon_column(d, source, y, y + w)
+    licon_column(d, drain, y, y + w)
 
-    # gate with its contact row above the diffusion
+    # gate with its contact row above the diffusion, further from P+ diffusion
     gate = x + 0.29 + l / 2
-    head = y + w + 0.19
+    head = y + w + (0.19 if kind == "nfet" else 0.25)
     d.box("poly", x + 0.29, y - 0.13, x + 0.29 + l, head + 0.17 + 0.05)
     xs = cuts(x + 0.29, x + 0.29 + l, 0.17, 0.17, 0.08)
     for cut in xs:
@@ -165,13 +198,13 @@ def mos(d, kind, x, y, w, l):
     d.box("npc", xs[0] - 0.185, head - 0.1, xs[-1] + 0.185, head + 0.27)
     d.box("li", xs[0] - 0.165, head, xs[-1] + 0.165, head + 0.17)
     return {"source": source, "drain": drain, "gate": gate, "gate_y": head + 0.085,
-            "top": head + 0.27, "bottom": y, "contacts": (y, y + w)}
+            "top": head + 0.27, "bottom": y, "contacts": (column[1], column[3])}
 
 
-def ptap(d, x1, x2, y):
-    """A substrate tap stripe from x1 to x2 with its bottom at y; returns its li box."""
+def ptap(d, x1, x2, y, implant="psdm"):
+    """A tap stripe from x1 to x2 with its bottom at y; returns its li box."""
     d.box("tap", x1, y, x2, y + 0.41)
-    d.box("psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
+    d.box(implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
     for x in cuts(x1, x2, 0.17, 0.17, 0.12):
         d.box("licon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
     return d.box("li", x1 + 0.035, y + 0.12, x2 - 0.035, y + 0.29)
@@ -186,6 +219,17 @@ def cap_mim_m3_1(d, x, y, w, l):
     # to the bottom plate.
     x1, y1, x2, y2 = via3_array(d, x, y, x + w, y + l)
     return d.box("met4", x1 - 0.07, y1 - 0.07, x2 + 0.07, y2 + 0.07)
+
+
+def res_high_po(d, x, y, l):
+    """One straight res_high_po segment of RES_W, its body from y to y + l; returns its head li boxes."""
+    d.box("poly", x, y - 2.08, x + RES_W, y + l + 2.08)
+    d.box("polyres", x, y, x + RES_W, y + l)
+    heads = []
+    for bottom in (y - 2.0, y + l):
+        d.box("licon", x + 0.08, bottom, x + RES_W - 0.08, bottom + 2.0)
+        heads.append(d.box("li", x, bottom - 0.08, x + RES_W, bottom + 2.08))
+    return heads
 
 
 # bridge
@@ -358,7 +402,168 @@ def ci_array(layout):
     return d
 
 
-CELLS = {"bridge": bridge, "ci_array": ci_array}
+# ci_bias
+def route(d, ends, tracks, bus_x):
+    """Tracks from every stripe end out to the buses on the left."""
+    for net, level in tracks.items():
+        xs = [x for name, x in ends if name == net]
+        d.box("met2", bus_x[net] - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
+        via1(d, bus_x[net], level)
+
+
+def bulk_tie(d, tap, net, bus_x):
+    """Tap li out to its bus on the left."""
+    d.box("li", bus_x[net] - 0.13, tap[1], tap[0] + 0.2, tap[3])
+    mcon(d, bus_x[net], (tap[1] + tap[3]) / 2)
+
+
+def finger_row(d, x0, y0, kind, letters, bus_x):
+    """Gate fingers left to right over a channel of tracks, the bulk tap above; returns the top."""
+    bulk = "vdda" if kind == "pfet" else "vssa"
+    fingers = [BIAS_DEVICES[letter][:5] if letter != "x" else (bulk, bulk, bulk) + BIAS_DEVICES[letters[1]][3:5]
+               for letter in letters]
+    nets = []
+    for drain, gate, source, *_ in fingers:
+        nets += [net for net in (drain, gate, source) if net not in nets]
+    tracks = {net: y0 + 0.25 + TRACK_PITCH * index for index, net in enumerate(nets)}
+    diff_y = y0 + 0.25 + TRACK_PITCH * len(nets) + 0.3
+    implant = "nsdm" if kind == "pfet" else "psdm"
+    tall = max(finger[3] for finger in fingers) > 8
+
+    # Tall fingers get a second tap below, because no N+ diffusion may be over 15 um from a P tap.
+    if tall:
+        lower_tap = ptap(d, x0, x0 + sum(0.58 + finger[4] + 0.42 for finger in fingers) - 0.42, diff_y, implant)
+        bulk_tie(d, lower_tap, bulk, bus_x)
+        diff_y += 0.41 + 0.535 + 0.125
+    ends = []
+    x = x0
+    top = diff_y
+    for drain, gate, source, width, length in fingers:
+        device = mos(d, kind, x, diff_y, width, length, implant=False)
+        low, high = device["contacts"]
+        stripes = {
+            source: mcon_stripe(d, device["source"], low, high),
+            drain: mcon_stripe(d, device["drain"], low, high),
+        }
+        mcon(d, device["gate"], device["gate_y"])
+        pins = [(source, device["source"], stripes[source][3]), (drain, device["drain"], stripes[drain][3]),
+                (gate, device["gate"], device["gate_y"] + 0.145)]
+        for net, centre, upper in pins:
+            track = tracks[net]
+            d.box("met1", centre - 0.13, track - 0.16, centre + 0.13, upper)
+            via1(d, centre, track)
+            ends.append((net, centre))
+        top = max(top, device["top"])
+        x += 0.58 + length + 0.42
+    route(d, ends, tracks, bus_x)
+    d.box("nsdm" if kind == "nfet" else "psdm", x0 - 0.125, diff_y - 0.125, x - 0.42 + 0.125,
+          diff_y + max(finger[3] for finger in fingers) + 0.125)
+
+    # bulk tap above the gate contacts
+    tap_y = top + 0.15
+    tap = ptap(d, x0, x - 0.42, tap_y, implant)
+    bulk_tie(d, tap, bulk, bus_x)
+    if kind == "pfet":
+        d.box("nwell", x0 - 0.18, diff_y - 0.18, x - 0.42 + 0.18, tap_y + 0.41 + 0.18)
+    return tap_y + 0.41 + 0.6, set(tracks.values())
+
+
+def resistor_block(d, x0, y0, bus_x):
+    """Rdegen as RES_SEGMENTS straight segments joined in li, a dummy segment at each side."""
+    nets = ["vdda", "degen", "vssa"]
+    tracks = {net: y0 + 0.25 + TRACK_PITCH * index for index, net in enumerate(nets)}
+    body_y = y0 + 0.25 + TRACK_PITCH * len(nets) + 0.3 + 2.08 + 0.6
+    pitch = RES_W + RES_SPACE
+    heads = [res_high_po(d, x0 + 0.6 + index * pitch, body_y, RES_SEGMENT_L) for index in range(RES_SEGMENTS + 2)]
+    right = x0 + 0.6 + (RES_SEGMENTS + 1) * pitch + RES_W
+    d.box("rpm", x0 + 0.4, body_y - 2.28, right + 0.2, body_y + RES_SEGMENT_L + 2.28)
+    d.box("psdm", x0 + 0.49, body_y - 2.19, right + 0.11, body_y + RES_SEGMENT_L + 2.19)
+    d.box("npc", x0 + 0.5, body_y - 2.18, right + 0.1, body_y + RES_SEGMENT_L + 2.18)
+
+    # joins alternate between the top and the bottom heads
+    active = heads[1:-1]
+    for index in range(RES_SEGMENTS - 1):
+        end = 1 if index % 2 == 0 else 0
+        left, right_head = active[index][end], active[index + 1][end]
+        d.box("li", left[0], left[1], right_head[2], left[1] + 0.5 if end == 0 else left[3])
+        if end == 1:
+            d.box("li", left[0], left[3] - 0.5, right_head[2], left[3])
+
+    # free ends and dummies down to the tracks
+    ends = []
+    for net, head in [("vdda", active[0][0]), ("degen", active[-1][0]), ("vssa", heads[0][0]), ("vssa", heads[-1][0])]:
+        centre = (head[0] + head[2]) / 2
+        stripe = mcon_stripe(d, centre, head[1] + 0.08, head[3] - 0.08)
+        d.box("met1", centre - 0.13, tracks[net] - 0.16, centre + 0.13, stripe[3])
+        via1(d, centre, tracks[net])
+        ends.append((net, centre))
+    for dummy in (heads[0], heads[-1]):
+        centre = (dummy[0][0] + dummy[0][2]) / 2
+        upper = mcon_stripe(d, centre, dummy[1][1] + 0.08, dummy[1][3] - 0.08)
+        d.box("met1", centre - 0.13, dummy[0][1] + 0.5, centre + 0.13, upper[3])
+    route(d, ends, tracks, bus_x)
+
+    # substrate tap for the resistor body
+    tap_y = body_y + RES_SEGMENT_L + 2.08 + 0.8
+    tap = ptap(d, x0 + 0.4, right + 0.2, tap_y)
+    bulk_tie(d, tap, "vssa", bus_x)
+    return tap_y + 0.41 + 0.6, set(tracks.values())
+
+
+def stub(d, x, y, net, bus_x, taken):
+    """Met2 from (x, y) to the net's bus, jogging first to a height clear of every track."""
+    level = y
+    while any(abs(level - other) < 0.45 for other in taken):
+        level = snap(level + 0.05)
+    taken.add(level)
+    d.box("met2", x - 0.07, min(y, level) - 0.07, x + 0.07, max(y, level) + 0.07)
+    d.box("met2", x - 0.07, level - 0.07, bus_x[net], level + 0.07)
+    via1(d, bus_x[net], level)
+
+
+def bias_cap(d, x, y, side, top_net, bottom_net, bus_x, taken):
+    """A MIM with its right edge at x; its plates reach the buses on met2."""
+    left = x - side
+    cap_mim_m3_1(d, left, y, side, side)
+
+    # top plate through a pad that keeps 1.34 um from the capm
+    pad_x, arm_y = x + 1.7, y + side - 0.6
+    d.box("met4", x - 0.6, arm_y - 0.2, pad_x + 0.2, arm_y + 0.2)
+    via3(d, pad_x, arm_y)
+    via2(d, pad_x, arm_y)
+    stub(d, pad_x, arm_y, top_net, bus_x, taken)
+
+    # bottom plate through a tab
+    tab_y = y + 0.6
+    d.box("met3", x, tab_y - 0.25, x + 0.8, tab_y + 0.25)
+    via2(d, x + 0.5, tab_y)
+    stub(d, x + 0.5, tab_y, bottom_net, bus_x, taken)
+
+
+def ci_bias(layout):
+    d = Drawing(layout, "ci_bias")
+    bus_x = {net: 0.2 + BUS_PITCH * index for index, net in enumerate(BIAS_BUSES)}
+    x0 = bus_x[BIAS_BUSES[-1]] + 1.0
+    y = 0.0
+    taken = set()
+    for kind, letters in BIAS_ROWS:
+        y, tracks = resistor_block(d, x0, y, bus_x) if kind == "res" else finger_row(d, x0, y, kind, letters, bus_x)
+        taken |= tracks
+
+    # capacitors left of the buses
+    cap_y = 0.5
+    for side, top, bottom in ((CAP_VB, "vb", "vssa"), (CAP_SHIFT, "shift", "vssa"), (CAP_START, "kick", "vdda")):
+        bias_cap(d, -2.4, cap_y, side, top, bottom, bus_x, taken)
+        cap_y += side + 2.0
+    top = max(y, cap_y)
+    for net, x_bus in bus_x.items():
+        d.box("met1", x_bus - 0.13, 0, x_bus + 0.13, top)
+    for net in ("vb", "vdda", "vssa"):
+        d.label("met1", net, bus_x[net], top - 0.3)
+    return d
+
+
+CELLS = {"bridge": bridge, "ci_array": ci_array, "ci_bias": ci_bias}
 
 
 def main():

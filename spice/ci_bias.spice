@@ -8,8 +8,6 @@ XPwide ngate pgate degen vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=1 ad=23.2 as=2
 XRdegen vdda degen vssa sky130_fd_pr__res_high_po w=0.35 l=250 ; about 235 kOhm, sets the core current
 XNmirror pgate ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, tolerates the drain voltage difference
 XNdiode ngate ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, tolerates the drain voltage difference
-Cw_pgate pgate vssa 3f ; estimated wire load
-Cw_ngate ngate vssa 3f ; estimated wire load
 
 * start-up
 * The ramp couples the kick node up and Nkick pulls pgate down, which also charges the
@@ -27,7 +25,5 @@ XNfollow vdda shift vb vssa sky130_fd_pr__nfet_01v8 w=112 l=2 nf=1 ad=32.48 as=3
 XNsink vb ngate vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; seven times Ndiode, 1.75 uA
 XCshift shift vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds the follower gate while the cell gates charge
 XCvb vb vssa sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; about 1.6 pF, supplies the first gate charge
-Cw_shift shift vssa 3f ; estimated wire load
-Cw_replica replica vssa 5f ; estimated wire load
 
 .ends ci_bias
