@@ -15,7 +15,7 @@ BRIDGE_GAP = 1.6          # between the two bottom plates
 CELL_W = 2.0              # injection NMOS
 CELL_L = 1.0
 CELL_CAP = 1.0            # node MIM side
-CELL_PITCH = 2.6          # unit cell width, P and N alternate
+CELL_PITCH = 3.0          # unit cell width, P and N alternate
 ROW_HEIGHT = 4.2          # a row of up to eight tracks
 TRACK_PITCH = 0.4
 BUS_PITCH = 0.4
@@ -287,7 +287,11 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
     device = mos(d, "nfet", x + 0.3, y + 0.85, CELL_W, CELL_L)
     cap_x, cap_y = x + 0.8, y + height - 0.2 - CELL_CAP
     cap_mim_m3_1(d, cap_x, cap_y, CELL_CAP, CELL_CAP)
-    pad_x, pad_y = x + 2.265, y + 1.4
+    pad_x, pad_y = x + 2.535, y + 1.4
+
+    # A grounded stripe between the drain and the node pad keeps the node's swing off the top plate.
+    mcon(d, x + 2.135, y + 0.3)
+    d.box("met1", x + 2.005, y + 0.155, x + 2.265, y + 3.0)
 
     # top plate over to the pad, or onto the vssa strip beside the capacitor
     arm_y = cap_y + CELL_CAP / 2
@@ -304,9 +308,10 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
     via3(d, pad_x, pad_y)
     via2(d, pad_x, pad_y)
     via1(d, pad_x, pad_y)
+    # The drain's met1 stops below the upper tracks, and li carries the rest of the column.
     stripes = {
         "source": mcon_stripe(d, device["source"], low, high),
-        "drain": mcon_stripe(d, device["drain"], low, high),
+        "drain": mcon_stripe(d, device["drain"], low, y + 1.75),
         "plate": (pad_x - 0.13, pad_y - 0.13, pad_x + 0.13, pad_y + 0.13),
     }
     mcon(d, device["gate"], device["gate_y"])
