@@ -6,8 +6,8 @@ Rsupply vdda_src vdda 10
 Xbias vb vdda 0 ci_bias
 
 Xarray topp topn pgate0 pnode0 pgate1 pnode1 pgate2 pnode2 pgate3 pnode3 pgate4 pnode4 phalf_gate phalf_node
-+ phalf_middle ngate0 nnode0 ngate1 nnode1 ngate2 nnode2 ngate3 nnode3 ngate4 nnode4 nhalf_gate nhalf_node
-+ nhalf_middle 0 ci_array
++ phalf_middle phalf_stack ngate0 nnode0 ngate1 nnode1 ngate2 nnode2 ngate3 nnode3 ngate4 nnode4 nhalf_gate
++ nhalf_node nhalf_middle nhalf_stack 0 ci_array
 
 * top plates, reset to vref until the firing and floating after it
 XCtopp topp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -66,6 +66,8 @@ Rphalf_node phalf_node vdda 1k
 Rnhalf_node nhalf_node vdda 1k
 Rphalf_middle phalf_middle vdda 1k
 Rnhalf_middle nhalf_middle vdda 1k
+Rphalf_stack phalf_stack vdda 1k
+Rnhalf_stack nhalf_stack vdda 1k
 
 .option num_threads=1 method=gear reltol=1e-5
 .save v(topp) v(topn) v(vb) i(vunit)

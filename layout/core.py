@@ -334,12 +334,15 @@ def ci_array(layout):
     strips = db.Region()
     gaps = db.Region()
     left_ports = ["topp"] + [f"p{name}{group}" for name in ("gate", "node") for group in range(5)]
-    left_ports += ["phalf_gate", "phalf_node", "phalf_middle"]
+    left_ports += ["phalf_gate", "phalf_node", "phalf_middle", "phalf_stack"]
     right_ports = ["topn"] + ["n" + name[1:] for name in left_ports[1:]]
-    bus_x = {name: -0.6 - BUS_PITCH * index for index, name in enumerate(left_ports)}
-    bus_x.update({name: width + 0.6 + BUS_PITCH * index for index, name in enumerate(right_ports)})
-    vssa_left = -0.6 - BUS_PITCH * len(left_ports)
-    vssa_right = width + 0.6 + BUS_PITCH * len(right_ports)
+
+    # a grounded bus between each top plate's bus and the group lines
+    bus_x = {name: -0.6 - BUS_PITCH * (index + (index > 0)) for index, name in enumerate(left_ports)}
+    bus_x.update({name: width + 0.6 + BUS_PITCH * (index + (index > 0)) for index, name in enumerate(right_ports)})
+    shields = (-0.6 - BUS_PITCH, width + 0.6 + BUS_PITCH)
+    vssa_left = -0.6 - BUS_PITCH * (len(left_ports) + 1)
+    vssa_right = width + 0.6 + BUS_PITCH * (len(right_ports) + 1)
 
     def um(box):
         return db.DBox(*box).to_itype(layout.dbu)
@@ -356,7 +359,7 @@ def ci_array(layout):
         tracks = {net: y + level for net, level in zip(nets, heights)}
         ptap(d, 0.1, width - 0.1, y + 0.095)
         d.box("li", vssa_left - 0.13, y + 0.215, vssa_right + 0.13, y + 0.385)
-        for x_bus in (vssa_left, vssa_right):
+        for x_bus in (vssa_left, vssa_right) + shields:
             mcon(d, x_bus, y + 0.3)
 
         ends = []
@@ -377,16 +380,14 @@ def ci_array(layout):
                 via2(d, x + 1.3, via_y)
                 ends.append((bottom, x + 1.3))
 
-        # The bottom plates of a row share one strip of metal3. Strips stay under 3 um wide,
-        # which keeps the wide-metal spacing rules away from the node pads.
-        strips.insert(um((vssa_left - 0.5, cap_y - 0.14, vssa_right + 0.5, cap_y + CELL_CAP + 0.14)))
+        # The bottom plates of a row share one strip of metal3, which also covers the top-plate
+        # tracks of the row above against the node's met4. Strips stay under 3 um wide, which
+        # keeps the wide-metal spacing rules away from the node pads.
+        strips.insert(um((vssa_left - 0.5, cap_y - 0.14, vssa_right + 0.5, cap_y + CELL_CAP + 0.95)))
 
         # tracks out to the buses, P nets left and N nets right
         for net, level in tracks.items():
             xs = [x_end for name, x_end in ends if name == net]
-            if net.endswith("stack"):
-                d.box("met2", min(xs) - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
-                continue
             if net in bus_x and bus_x[net] < 0:
                 d.box("met2", bus_x[net] - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
             else:
@@ -395,7 +396,7 @@ def ci_array(layout):
         y += height
 
     # buses and the vssa plane
-    for name, x_bus in list(bus_x.items()) + [("vssa", vssa_left), ("vssa", vssa_right)]:
+    for name, x_bus in list(bus_x.items()) + [("vssa", x_bus) for x_bus in (vssa_left, vssa_right) + shields]:
         d.box("met1", x_bus - 0.13, 0, x_bus + 0.13, y)
         d.label("met1", name, x_bus, y - 0.3)
     for x_bus in (vssa_left, vssa_right):

@@ -5,8 +5,8 @@ Xinject drain gate source vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 XCnode plate bottom sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends ci_cell
 
-.subckt ci_array topp topn pgate0 pnode0 pgate1 pnode1 pgate2 pnode2 pgate3 pnode3 pgate4 pnode4 phalf_gate phalf_node phalf_middle ngate0
-+ nnode0 ngate1 nnode1 ngate2 nnode2 ngate3 nnode3 ngate4 nnode4 nhalf_gate nhalf_node nhalf_middle vssa
+.subckt ci_array topp topn pgate0 pnode0 pgate1 pnode1 pgate2 pnode2 pgate3 pnode3 pgate4 pnode4 phalf_gate phalf_node phalf_middle phalf_stack ngate0
++ nnode0 ngate1 nnode1 ngate2 nnode2 ngate3 nnode3 ngate4 nnode4 nhalf_gate nhalf_node nhalf_middle nhalf_stack vssa
 
 * P side, group of 1
 Xpgroup0_unit0 topp pgate0 pnode0 pnode0 vssa vssa ci_cell
@@ -51,7 +51,7 @@ Xpgroup4_unit15 topp pgate4 pnode4 pnode4 vssa vssa ci_cell
 
 * P side, half cell
 * Two stacked units with their capacitors in series give half the current into half
-* the capacitance. The series node is cleared through its own port.
+* the capacitance. The stack and series nodes are cleared through their own ports.
 Xphalf_upper topp phalf_gate phalf_stack phalf_node phalf_middle vssa ci_cell
 Xphalf_lower phalf_stack phalf_gate phalf_node phalf_middle vssa vssa ci_cell
 
@@ -98,7 +98,7 @@ Xngroup4_unit15 topn ngate4 nnode4 nnode4 vssa vssa ci_cell
 
 * N side, half cell
 * Two stacked units with their capacitors in series give half the current into half
-* the capacitance. The series node is cleared through its own port.
+* the capacitance. The stack and series nodes are cleared through their own ports.
 Xnhalf_upper topn nhalf_gate nhalf_stack nhalf_node nhalf_middle vssa ci_cell
 Xnhalf_lower nhalf_stack nhalf_gate nhalf_node nhalf_middle vssa vssa ci_cell
 
