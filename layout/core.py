@@ -34,8 +34,8 @@ BANK_PLAN = [
     ["g3", "g3", "g3", "g3"],
 ]
 
-# ci_bias: every device as (drain, gate, source, finger width, length, fingers), one
-# letter each in the rows below; x is an end dummy on the row's bulk
+# ci_bias devices: drain, gate, source, finger width and length, and fingers (the
+# schematic's m, or its width over the finger width), one letter each in the rows below
 BIAS_DEVICES = {
     "d": ("pgate", "pgate", "vdda", 5.0, 2.0, 4),        # Pdiode 20/2
     "w": ("ngate", "pgate", "degen", 5.0, 2.0, 16),      # Pwide 80/2
@@ -49,23 +49,32 @@ BIAS_DEVICES = {
     "k": ("pgate", "kick", "vssa", 0.42, 1.0, 1),        # Nkick 0.42/1
     "q": ("kick", "replica", "vssa", 4.0, 1.0, 1),       # Nquiet 4/1
 }
+
+# rows bottom up, left to right; x is an end dummy on the row's bulk, R a row of resistors
 BIAS_ROWS = [
     ("nfet", "x" + "r" * 20 + "x"),
     ("nfet", "x" + "f" * 14 + "x"),
     ("nfet", "x" + "f" * 7 + "h" + "f" * 7 + "x"),
     ("nfet", "xsssmsnsssx"),
     ("nfet", "kq"),
-    ("res", ""),
+    ("res", "R"),
     ("pfet", "xwwdwwwwdwwpwwdwwwwdwwx"),
 ]
+
+# resistors: first and second terminal, length and segments, all res_high_po of RES_W
+BIAS_RESISTORS = {
+    "R": ("vdda", "degen", 250.0, 10),                   # Rdegen
+}
 RES_W = 0.35
-RES_SEGMENTS = 10
-RES_SEGMENT_L = 25.0      # ten segments make the schematic's 250 um
 RES_SPACE = 0.48
-CAP_VB = 28.0             # Cvb side
-CAP_SHIFT = 20.0          # Cshift side
-CAP_START = 3.0           # Cstart side
-BIAS_BUSES = ["vssa", "vdda", "pgate", "ngate", "degen", "shift", "replica", "kick", "vb"]
+
+# capacitors: top plate, bottom plate and side, bottom up left of the buses
+BIAS_CAPS = [
+    ("vb", "vssa", 28.0),                                # Cvb
+    ("shift", "vssa", 20.0),                             # Cshift
+    ("kick", "vdda", 3.0),                               # Cstart
+]
+BIAS_PORTS = ["vb", "vdda", "vssa"]
 
 GRID = 0.005
 
@@ -474,46 +483,56 @@ def finger_row(d, x0, y0, kind, letters, bus_x):
     return tap_y + 0.41 + 0.6, set(tracks.values())
 
 
-def resistor_block(d, x0, y0, bus_x):
-    """Rdegen as RES_SEGMENTS straight segments joined in li, a dummy segment at each side."""
-    nets = ["vdda", "degen", "vssa"]
+def resistor_row(d, x0, y0, letters, bus_x):
+    """Resistors side by side over one channel, each as straight segments joined in li with
+    a dummy segment at each side; returns the top and the track heights."""
+    nets = []
+    for letter in letters:
+        nets += [net for net in BIAS_RESISTORS[letter][:2] + ("vssa",) if net not in nets]
     tracks = {net: y0 + 0.25 + TRACK_PITCH * index for index, net in enumerate(nets)}
     body_y = y0 + 0.25 + TRACK_PITCH * len(nets) + 0.3 + 2.08 + 0.6
     pitch = RES_W + RES_SPACE
-    heads = [res_high_po(d, x0 + 0.6 + index * pitch, body_y, RES_SEGMENT_L) for index in range(RES_SEGMENTS + 2)]
-    right = x0 + 0.6 + (RES_SEGMENTS + 1) * pitch + RES_W
-    d.box("rpm", x0 + 0.4, body_y - 2.28, right + 0.2, body_y + RES_SEGMENT_L + 2.28)
-    d.box("psdm", x0 + 0.49, body_y - 2.19, right + 0.11, body_y + RES_SEGMENT_L + 2.19)
-    d.box("npc", x0 + 0.5, body_y - 2.18, right + 0.1, body_y + RES_SEGMENT_L + 2.18)
-
-    # joins alternate between the top and the bottom heads
-    active = heads[1:-1]
-    for index in range(RES_SEGMENTS - 1):
-        end = 1 if index % 2 == 0 else 0
-        left, right_head = active[index][end], active[index + 1][end]
-        d.box("li", left[0], left[1], right_head[2], left[1] + 0.5 if end == 0 else left[3])
-        if end == 1:
-            d.box("li", left[0], left[3] - 0.5, right_head[2], left[3])
-
-    # free ends and dummies down to the tracks
     ends = []
-    for net, head in [("vdda", active[0][0]), ("degen", active[-1][0]), ("vssa", heads[0][0]), ("vssa", heads[-1][0])]:
-        centre = (head[0] + head[2]) / 2
-        stripe = mcon_stripe(d, centre, head[1] + 0.08, head[3] - 0.08)
-        d.box("met1", centre - 0.13, tracks[net] - 0.16, centre + 0.13, stripe[3])
-        via1(d, centre, tracks[net])
-        ends.append((net, centre))
-    for dummy in (heads[0], heads[-1]):
-        centre = (dummy[0][0] + dummy[0][2]) / 2
-        upper = mcon_stripe(d, centre, dummy[1][1] + 0.08, dummy[1][3] - 0.08)
-        d.box("met1", centre - 0.13, dummy[0][1] + 0.5, centre + 0.13, upper[3])
+    top = body_y
+    x = x0 + 0.6
+    for letter in letters:
+        first, second, length, segments = BIAS_RESISTORS[letter]
+        segment = snap(length / segments)
+        assert abs(segment * segments - length) < 0.01 * length
+        heads = [res_high_po(d, x + index * pitch, body_y, segment) for index in range(segments + 2)]
+        left, right = x, x + (segments + 1) * pitch + RES_W
+        d.box("rpm", left - 0.2, body_y - 2.28, right + 0.2, body_y + segment + 2.28)
+        d.box("psdm", left - 0.11, body_y - 2.19, right + 0.11, body_y + segment + 2.19)
+        d.box("npc", left - 0.1, body_y - 2.18, right + 0.1, body_y + segment + 2.18)
+
+        # joins alternate between the top and the bottom heads
+        active = heads[1:-1]
+        for index in range(segments - 1):
+            end = 1 - index % 2
+            near, far = active[index][end], active[index + 1][end]
+            low = near[3] - 0.5 if end else near[1]
+            d.box("li", near[0], low, far[2], low + 0.5)
+
+        # free ends down to the tracks, over their own segment when the end is at the top
+        last = active[-1][0] if segments % 2 == 0 else active[-1][1]
+        for net, head in ((first, active[0][0]), (second, last), ("vssa", heads[0][0]), ("vssa", heads[-1][0])):
+            centre = (head[0] + head[2]) / 2
+            stripe = mcon_stripe(d, centre, head[1] + 0.08, head[3] - 0.08)
+            d.box("met1", centre - 0.13, tracks[net] - 0.16, centre + 0.13, stripe[3])
+            via1(d, centre, tracks[net])
+            ends.append((net, centre))
+        for dummy in (heads[0], heads[-1]):
+            centre = (dummy[0][0] + dummy[0][2]) / 2
+            upper = mcon_stripe(d, centre, dummy[1][1] + 0.08, dummy[1][3] - 0.08)
+            d.box("met1", centre - 0.13, dummy[0][1] + 0.5, centre + 0.13, upper[3])
+        top = max(top, body_y + segment + 2.08)
+        x = right + 1.5
     route(d, ends, tracks, bus_x)
 
-    # substrate tap for the resistor body
-    tap_y = body_y + RES_SEGMENT_L + 2.08 + 0.8
-    tap = ptap(d, x0 + 0.4, right + 0.2, tap_y)
+    # substrate tap for the resistor bodies
+    tap = ptap(d, x0 + 0.4, x - 1.3, top + 0.8)
     bulk_tie(d, tap, "vssa", bus_x)
-    return tap_y + 0.41 + 0.6, set(tracks.values())
+    return top + 0.8 + 0.41 + 0.6, set(tracks.values())
 
 
 def stub(d, x, y, net, bus_x, taken):
@@ -546,25 +565,40 @@ def bias_cap(d, x, y, side, top_net, bottom_net, bus_x, taken):
     stub(d, x + 0.5, tab_y, bottom_net, bus_x, taken)
 
 
+def bias_nets():
+    """Every net of ci_bias, supplies first."""
+    nets = ["vssa", "vdda"]
+    for drain, gate, source, *_ in BIAS_DEVICES.values():
+        nets += [net for net in (drain, gate, source) if net not in nets]
+    for first, second, *_ in BIAS_RESISTORS.values():
+        nets += [net for net in (first, second) if net not in nets]
+    for top, bottom, _ in BIAS_CAPS:
+        nets += [net for net in (top, bottom) if net not in nets]
+    return nets
+
+
 def ci_bias(layout):
+    for letter, device in BIAS_DEVICES.items():
+        assert sum(letters.count(letter) for kind, letters in BIAS_ROWS if kind != "res") == device[5], letter
     d = Drawing(layout, "ci_bias")
-    bus_x = {net: 0.2 + BUS_PITCH * index for index, net in enumerate(BIAS_BUSES)}
-    x0 = bus_x[BIAS_BUSES[-1]] + 1.0
+    bus_x = {net: 0.2 + BUS_PITCH * index for index, net in enumerate(bias_nets())}
+    x0 = max(bus_x.values()) + 1.0
     y = 0.0
     taken = set()
     for kind, letters in BIAS_ROWS:
-        y, tracks = resistor_block(d, x0, y, bus_x) if kind == "res" else finger_row(d, x0, y, kind, letters, bus_x)
+        row = resistor_row if kind == "res" else lambda *place: finger_row(*place[:3], kind, *place[3:])
+        y, tracks = row(d, x0, y, letters, bus_x)
         taken |= tracks
 
     # capacitors left of the buses
     cap_y = 0.5
-    for side, top, bottom in ((CAP_VB, "vb", "vssa"), (CAP_SHIFT, "shift", "vssa"), (CAP_START, "kick", "vdda")):
+    for top, bottom, side in BIAS_CAPS:
         bias_cap(d, -2.4, cap_y, side, top, bottom, bus_x, taken)
         cap_y += side + 2.0
     top = max(y, cap_y)
     for net, x_bus in bus_x.items():
         d.box("met1", x_bus - 0.13, 0, x_bus + 0.13, top)
-    for net in ("vb", "vdda", "vssa"):
+    for net in BIAS_PORTS:
         d.label("met1", net, bus_x[net], top - 0.3)
     return d
 
