@@ -98,6 +98,11 @@ class Drawing:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.reach = {}
+
+    def bus_tap(self, net, level):
+        """Note a connection to a net's bus, so that the bus ends where its last tap is."""
+        self.reach.setdefault(net, []).append(level)
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -402,12 +407,17 @@ def ci_array(layout):
             else:
                 d.box("met2", min(xs) - 0.16, level - 0.07, bus_x[net] + 0.16, level + 0.07)
             via1(d, bus_x[net], level)
+            d.bus_tap(net, level)
         y += height
 
     # buses and the vssa plane
-    for name, x_bus in list(bus_x.items()) + [("vssa", x_bus) for x_bus in (vssa_left, vssa_right) + shields]:
+    for name, x_bus in bus_x.items():
+        levels = d.reach[name]
+        d.box("met1", x_bus - 0.13, min(levels) - 0.2, x_bus + 0.13, max(levels) + 0.2)
+        d.label("met1", name, x_bus, max(levels))
+    for x_bus in (vssa_left, vssa_right) + shields:
         d.box("met1", x_bus - 0.13, 0, x_bus + 0.13, y)
-        d.label("met1", name, x_bus, y - 0.3)
+        d.label("met1", "vssa", x_bus, y - 0.3)
     for x_bus in (vssa_left, vssa_right):
         strips.insert(um((x_bus - 0.5, 0, x_bus + 0.5, y)))
         for level in (y / 4, y / 2, 3 * y / 4):
@@ -424,12 +434,14 @@ def route(d, ends, tracks, bus_x):
         xs = [x for name, x in ends if name == net]
         d.box("met2", bus_x[net] - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
         via1(d, bus_x[net], level)
+        d.bus_tap(net, level)
 
 
 def bulk_tie(d, tap, net, bus_x):
     """Tap li out to its bus on the left."""
     d.box("li", bus_x[net] - 0.13, tap[1], tap[0] + 0.2, tap[3])
     mcon(d, bus_x[net], (tap[1] + tap[3]) / 2)
+    d.bus_tap(net, (tap[1] + tap[3]) / 2)
 
 
 def finger_row(d, x0, y0, kind, letters, bus_x):
@@ -544,6 +556,7 @@ def stub(d, x, y, net, bus_x, taken):
     d.box("met2", x - 0.07, min(y, level) - 0.07, x + 0.07, max(y, level) + 0.07)
     d.box("met2", x - 0.07, level - 0.07, bus_x[net], level + 0.07)
     via1(d, bus_x[net], level)
+    d.bus_tap(net, level)
 
 
 def bias_cap(d, x, y, side, top_net, bottom_net, bus_x, taken):
@@ -595,11 +608,12 @@ def ci_bias(layout):
     for top, bottom, side in BIAS_CAPS:
         bias_cap(d, -2.4, cap_y, side, top, bottom, bus_x, taken)
         cap_y += side + 2.0
-    top = max(y, cap_y)
+    # Buses end at their last tap, which keeps their coupling to each other low.
     for net, x_bus in bus_x.items():
-        d.box("met1", x_bus - 0.13, 0, x_bus + 0.13, top)
-    for net in BIAS_PORTS:
-        d.label("met1", net, bus_x[net], top - 0.3)
+        levels = d.reach[net]
+        d.box("met1", x_bus - 0.13, min(levels) - 0.2, x_bus + 0.13, max(levels) + 0.2)
+        if net in BIAS_PORTS:
+            d.label("met1", net, x_bus, max(levels))
     return d
 
 
