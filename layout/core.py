@@ -16,7 +16,7 @@ CELL_W = 2.0              # injection NMOS
 CELL_L = 1.0
 CELL_CAP = 1.0            # node MIM side
 CELL_PITCH = 3.0          # unit cell width, P and N alternate
-ROW_HEIGHT = 4.2          # a row of up to eight tracks
+ROW_HEIGHT = 4.2          # a row of up to seven tracks
 TRACK_PITCH = 0.4
 BUS_PITCH = 0.4
 
@@ -83,7 +83,6 @@ LAYERS = {
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "boundary": (235, 4),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -191,8 +190,8 @@ def via3(d, x, y):
 def mos(d, kind, x, y, w, l, implant=True):
     """One gate finger with its diffusion lower left at (x, y), the gate contacted above.
 
-    Returns the centres of the source and drain contact columns, the gate contact and the
-    top of the drawing."""
+    Returns the centres of the source and drain contact columns, the gate contact, the top
+    of the drawing and the height range of the contacts."""
     length = 0.29 + l + 0.29
     d.box("diff", x, y, x + length, y + w)
     if implant:
@@ -212,7 +211,7 @@ def mos(d, kind, x, y, w, l, implant=True):
     d.box("npc", xs[0] - 0.185, head - 0.1, xs[-1] + 0.185, head + 0.27)
     d.box("li", xs[0] - 0.165, head, xs[-1] + 0.165, head + 0.17)
     return {"source": source, "drain": drain, "gate": gate, "gate_y": head + 0.085,
-            "top": head + 0.27, "bottom": y, "contacts": (column[1], column[3])}
+            "top": head + 0.27, "contacts": (column[1], column[3])}
 
 
 def ptap(d, x1, x2, y, implant="psdm"):
@@ -364,7 +363,6 @@ def ci_array(layout):
     # rows, a dummy row below and above
     plan = [["D"] * len(BANK_PLAN[0])] + BANK_PLAN + [["D"] * len(BANK_PLAN[0])]
     y = 0.0
-    ends_by_row = []
     for row, bank_row in enumerate(plan):
         kinds = [pair for index in range(len(bank_row)) for pair in (("p", bank_row[index]), ("n", bank_row[index]))]
         nets = row_nets(kinds)
@@ -410,7 +408,7 @@ def ci_array(layout):
             d.bus_tap(net, level)
         y += height
 
-    # buses and the vssa plane
+    # buses and the vssa strips
     for name, x_bus in bus_x.items():
         levels = d.reach[name]
         d.box("met1", x_bus - 0.13, min(levels) - 0.2, x_bus + 0.13, max(levels) + 0.2)
@@ -445,7 +443,8 @@ def bulk_tie(d, tap, net, bus_x):
 
 
 def finger_row(d, x0, y0, kind, letters, bus_x):
-    """Gate fingers left to right over a channel of tracks, the bulk tap above; returns the top."""
+    """Gate fingers left to right over a channel of tracks, the bulk tap above; returns the top
+    and the track heights."""
     bulk = "vdda" if kind == "pfet" else "vssa"
     fingers = [BIAS_DEVICES[letter][:5] if letter != "x" else (bulk, bulk, bulk) + BIAS_DEVICES[letters[1]][3:5]
                for letter in letters]
