@@ -392,10 +392,9 @@ def ci_array(layout):
                 via2(d, x + 1.3, via_y)
                 ends.append((bottom, x + 1.3))
 
-        # The bottom plates of a row share one strip of metal3, which also covers the top-plate
-        # tracks of the row above against the node's met4. Strips stay under 3 um wide, which
-        # keeps the wide-metal spacing rules away from the node pads.
-        strips.insert(um((vssa_left - 0.5, cap_y - 0.14, vssa_right + 0.5, cap_y + CELL_CAP + 0.95)))
+        # The bottom plates of a row share one strip of metal3. Strips stay under 3 um wide,
+        # which keeps the wide-metal spacing rules away from the node pads.
+        strips.insert(um((vssa_left - 0.5, cap_y - 0.14, vssa_right + 0.5, cap_y + CELL_CAP + 0.14)))
 
         # tracks out to the buses, P nets left and N nets right
         for net, level in tracks.items():
