@@ -127,7 +127,7 @@ def cuts(start, stop, size, space, margin):
     room = stop - start - 2 * margin
     count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
     span = count * size + (count - 1) * space
-    first = start + (stop - start - span) / 2 + size / 2
+    first = snap(start + (stop - start - span) / 2 + size / 2)
     return [snap(first + index * (size + space)) for index in range(count)]
 
 
@@ -288,7 +288,7 @@ def row_nets(kinds):
     nets = []
     for bank, kind in kinds:
         if kind != "D":
-            nets += [net for net in cell_nets(kind, bank)[0].values() if net not in nets]
+            nets += [net for net in dict.fromkeys(cell_nets(kind, bank)[0].values()) if net not in nets]
     tops = [net for net in nets if net.startswith("top")]
     middles = [net for net in nets if net.endswith("middle")]
     others = [net for net in nets if net not in tops + middles]
@@ -367,7 +367,8 @@ def ci_array(layout):
         kinds = [pair for index in range(len(bank_row)) for pair in (("p", bank_row[index]), ("n", bank_row[index]))]
         nets = row_nets(kinds)
         heights = track_heights(len(nets))
-        height = max(ROW_HEIGHT, snap(heights[-1] + 0.25)) if nets else ROW_HEIGHT
+        # A row's last track keeps 0.9 um from the top-plate track of the row above.
+        height = max(ROW_HEIGHT, snap(heights[-1] + 0.65)) if nets else ROW_HEIGHT
         tracks = {net: y + level for net, level in zip(nets, heights)}
         ptap(d, 0.1, width - 0.1, y + 0.095)
         d.box("li", vssa_left - 0.13, y + 0.215, vssa_right + 0.13, y + 0.385)

@@ -81,3 +81,15 @@ def test_note_goes_in_before_the_end():
 def test_note_refuses_a_file_without_an_end():
     with pytest.raises(ValueError):
         render.with_note(plain_png()[:-12], "Generated here")
+
+
+def test_every_net_gets_one_track():
+    for kinds in core.BANK_PLAN:
+        nets = core.row_nets([(bank, kind) for kind in kinds for bank in ("p", "n")])
+        assert len(nets) == len(set(nets))
+        assert nets[:2] == ["topp", "topn"]
+
+
+def test_cuts_keep_their_pitch_on_the_grid():
+    centres = core.cuts(0.0, 2.913, 0.17, 0.19, 0.0)
+    assert all(abs(later - earlier - 0.36) < 1e-9 for earlier, later in zip(centres, centres[1:]))
