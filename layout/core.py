@@ -98,21 +98,27 @@ class Drawing:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.reach = {}
+        self.mirror = None
+
+    def x(self, value):
+        """A horizontal position as drawn, mirrored about self.mirror when that is set."""
+        return value if self.mirror is None else 2 * self.mirror - value
 
     def bus_tap(self, net, level):
         """Note a connection to a net's bus, so that the bus ends where its last tap is."""
         self.reach.setdefault(net, []).append(level)
 
     def box(self, layer, x1, y1, x2, y2):
+        """Draw a box; returns it as given, before any mirroring."""
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+        self.cell.shapes(index).insert(db.DBox(min(self.x(x1), self.x(x2)), y1, max(self.x(x1), self.x(x2)), y2))
         return (x1, y1, x2, y2)
 
     def label(self, metal, text, x, y):
         index = self.layout.layer(*LABELS[metal])
-        self.cell.shapes(index).insert(db.DText(text, snap(x), snap(y)))
+        self.cell.shapes(index).insert(db.DText(text, snap(self.x(x)), snap(y)))
 
     def region(self, layer, region):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
@@ -283,10 +289,11 @@ def track_heights(count):
     return heights
 
 
-def row_nets(kinds):
-    """Track order of a row: the top plates low, the half cell's middle nodes next to its capacitors."""
+def row_nets(kinds, first="p"):
+    """Track order of a row: the top plates low, then one bank's lines before the other's, the
+    half cell's middle nodes next to its capacitors."""
     nets = []
-    for bank, kind in kinds:
+    for bank, kind in sorted(kinds, key=lambda pair: pair[0] != first):
         if kind != "D":
             nets += [net for net in dict.fromkeys(cell_nets(kind, bank)[0].values()) if net not in nets]
     tops = [net for net in nets if net.startswith("top")]
@@ -297,7 +304,7 @@ def row_nets(kinds):
 
 def unit_cell(d, x, y, height, kind, nets, tracks):
     """One ci-cell at (x, y): the NMOS low, the MIM at the top, the node pad between them."""
-    device = mos(d, "nfet", x + 0.3, y + 0.85, CELL_W, CELL_L)
+    device = mos(d, "nfet", x + 0.3, y + 0.85, CELL_W, CELL_L, implant=False)
     cap_x, cap_y = x + 0.8, y + height - 0.2 - CELL_CAP
     cap_mim_m3_1(d, cap_x, cap_y, CELL_CAP, CELL_CAP)
     pad_x, pad_y = x + 2.535, y + 1.4
@@ -336,7 +343,7 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
         centre = (stripe[0] + stripe[2]) / 2
         d.box("met1", stripe[0], min(stripe[1], track - 0.16), stripe[2], max(stripe[3], track + 0.16))
         via1(d, centre, track)
-        ends.append((net, centre))
+        ends.append((net, d.x(centre)))
     return ends
 
 
@@ -363,14 +370,18 @@ def ci_array(layout):
     # rows, a dummy row below and above
     plan = [["D"] * len(BANK_PLAN[0])] + BANK_PLAN + [["D"] * len(BANK_PLAN[0])]
     y = 0.0
+    # The N bank is the P bank mirrored about the array's centre line, cells included, and
+    # the rows below the centre route P lines first while those above route N lines first,
+    # so that both banks see the same wiring.
     for row, bank_row in enumerate(plan):
-        kinds = [pair for index in range(len(bank_row)) for pair in (("p", bank_row[index]), ("n", bank_row[index]))]
-        nets = row_nets(kinds)
+        kinds = [pair for p_kind, n_kind in zip(bank_row, bank_row[::-1]) for pair in (("p", p_kind), ("n", n_kind))]
+        nets = row_nets(kinds, "p" if row <= len(plan) // 2 else "n")
         heights = track_heights(len(nets))
         # A row's last track keeps 0.9 um from the top-plate track of the row above.
         height = max(ROW_HEIGHT, snap(heights[-1] + 0.65)) if nets else ROW_HEIGHT
         tracks = {net: y + level for net, level in zip(nets, heights)}
         ptap(d, 0.1, width - 0.1, y + 0.095)
+        d.box("nsdm", 0.175, y + 0.725, width - 0.175, y + 0.975 + CELL_W)
         d.box("li", vssa_left - 0.13, y + 0.215, vssa_right + 0.13, y + 0.385)
         for x_bus in (vssa_left, vssa_right) + shields:
             mcon(d, x_bus, y + 0.3)
@@ -381,17 +392,21 @@ def ci_array(layout):
             inner = 0 < column < columns - 1 and 0 < row < len(plan) - 1
             bank, kind = kinds[column - 1] if inner else ("p", "D")
             cell_net, bottom = cell_nets(kind, bank) if kind != "D" else ({}, "vssa")
+            mirrored = column == columns - 1 or (column % 2 == 0 and column > 0)
+            d.mirror = x + CELL_PITCH / 2 if mirrored else None
             ends += unit_cell(d, x, y, height, kind, cell_net, tracks)
             cap_y = y + height - 0.2 - CELL_CAP
             if bottom != "vssa":
                 # The upper half unit's bottom plate is an island of its own, and other metal3
                 # must keep 1.34 um from its capm.
-                gaps.insert(um((x + 0.8 - 1.34, cap_y - 1.34, x + 0.8 + CELL_CAP + 1.34, cap_y + CELL_CAP + 1.34)))
+                left, right = sorted((d.x(x + 0.8 - 1.34), d.x(x + 0.8 + CELL_CAP + 1.34)))
+                gaps.insert(um((left, cap_y - 1.34, right, cap_y + CELL_CAP + 1.34)))
                 via_y = tracks[bottom]
                 assert y + 2.2 <= via_y - 0.2 and via_y + 0.2 <= cap_y - 0.14
                 d.box("met3", x + 0.66, via_y - 0.2, x + 0.94 + CELL_CAP, cap_y + CELL_CAP + 0.14)
                 via2(d, x + 1.3, via_y)
-                ends.append((bottom, x + 1.3))
+                ends.append((bottom, d.x(x + 1.3)))
+            d.mirror = None
 
         # The bottom plates of a row share one strip of metal3. Strips stay under 3 um wide,
         # which keeps the wide-metal spacing rules away from the node pads.

@@ -85,9 +85,21 @@ def test_note_refuses_a_file_without_an_end():
 
 def test_every_net_gets_one_track():
     for kinds in core.BANK_PLAN:
-        nets = core.row_nets([(bank, kind) for kind in kinds for bank in ("p", "n")])
-        assert len(nets) == len(set(nets))
-        assert nets[:2] == ["topp", "topn"]
+        for first in ("p", "n"):
+            nets = core.row_nets([(bank, kind) for kind in kinds for bank in ("p", "n")], first)
+            assert len(nets) == len(set(nets))
+            assert set(nets[:2]) == {"topp", "topn"}
+            assert nets[2].startswith(first)
+
+
+def test_mirrored_boxes_come_back_as_drawn_locally():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawing = core.Drawing(layout, "mirror")
+    drawing.mirror = 1.5
+    assert drawing.box("met1", 0.3, 0.0, 0.56, 1.0) == (0.3, 0.0, 0.56, 1.0)
+    shapes = list(drawing.cell.shapes(layout.layer(*core.LAYERS["met1"])).each())
+    assert shapes[0].dbox == db.DBox(2.44, 0.0, 2.7, 1.0)
 
 
 def test_cuts_keep_their_pitch_on_the_grid():
