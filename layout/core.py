@@ -10,6 +10,7 @@ import klayout.db as db
 # bridge
 BRIDGE_CAP = 2.045        # capm side, the schematic's 2.046 um on the 5 nm grid
 BRIDGE_GAP = 1.6          # between the two bottom plates
+BRIDGE_CUTS = 0.8         # a single top-plate cut in the middle, for the least met4
 
 # ci-cell array
 CELL_W = 2.0              # injection NMOS
@@ -229,14 +230,15 @@ def ptap(d, x1, x2, y, implant="psdm"):
     return d.box("li", x1 + 0.035, y + 0.12, x2 - 0.035, y + 0.29)
 
 
-def cap_mim_m3_1(d, x, y, w, l):
-    """A MIM capacitor with its capm at (x, y); met4 on the top plate, met3 as the bottom plate."""
+def cap_mim_m3_1(d, x, y, w, l, margin=0.2):
+    """A MIM capacitor with its capm at (x, y); met4 on the top plate, met3 as the bottom plate.
+    The top plate's cuts keep margin from the capm edge."""
     d.box("capm", x, y, x + w, y + l)
     d.box("met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
 
     # Met4 covers the cuts alone: a top plate set back from the capm edge couples less
     # to the bottom plate.
-    x1, y1, x2, y2 = via3_array(d, x, y, x + w, y + l)
+    x1, y1, x2, y2 = via3_array(d, x, y, x + w, y + l, margin)
     return d.box("met4", x1 - 0.07, y1 - 0.07, x2 + 0.07, y2 + 0.07)
 
 
@@ -258,11 +260,11 @@ def bridge(layout):
     pitch = side + 0.28 + BRIDGE_GAP
     for index, (top, bottom) in enumerate((("toplp", "topmp"), ("topln", "topmn"))):
         x = index * pitch
-        plate = cap_mim_m3_1(d, x, 0, side, side)
+        plate = cap_mim_m3_1(d, x, 0, side, side, BRIDGE_CUTS)
 
         # top plate up to the LSB side, bottom plate down to the MSB side
         middle = x + side / 2
-        d.box("met4", middle - 0.25, plate[3] - 0.1, middle + 0.25, side + 1.2)
+        d.box("met4", middle - 0.15, plate[3] - 0.1, middle + 0.15, side + 1.2)
         d.label("met4", top, middle, side + 0.9)
         d.box("met3", x - 0.14, -1.2, x + side + 0.14, 0)
         d.label("met3", bottom, middle, -0.9)
