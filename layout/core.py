@@ -308,7 +308,7 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
     """One ci-cell at (x, y): the NMOS low, the MIM at the top, the node pad between them."""
     device = mos(d, "nfet", x + 0.3, y + 0.85, CELL_W, CELL_L, implant=False)
     cap_x, cap_y = x + 0.8, y + height - 0.2 - CELL_CAP
-    cap_mim_m3_1(d, cap_x, cap_y, CELL_CAP, CELL_CAP)
+    plate = cap_mim_m3_1(d, cap_x, cap_y, CELL_CAP, CELL_CAP, 0.4)
     pad_x, pad_y = x + 2.535, y + 1.4
 
     # A grounded stripe between the drain and the node pad keeps the node's swing off the top plate.
@@ -317,7 +317,7 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
 
     # top plate over to the pad, or onto the vssa strip beside the capacitor
     arm_y = cap_y + CELL_CAP / 2
-    d.box("met4", cap_x + CELL_CAP - 0.3, arm_y - 0.2, pad_x + 0.2, arm_y + 0.2)
+    d.box("met4", plate[0], arm_y - 0.2, pad_x + 0.2, arm_y + 0.2)
     low, high = device["contacts"]
     if kind == "D":
         via3(d, pad_x, arm_y)
