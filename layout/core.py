@@ -512,7 +512,7 @@ def finger_row(d, x0, y0, kind, letters, bus_x):
 
 
 def resistor_row(d, x0, y0, letters, bus_x):
-    """Resistors side by side over one channel, each as straight segments joined in li with
+    """Resistors side by side over one channel, each as straight segments joined in met1 with
     a dummy segment at each side; returns the top and the track heights."""
     nets = []
     for letter in letters:
@@ -533,13 +533,15 @@ def resistor_row(d, x0, y0, letters, bus_x):
         d.box("psdm", left - 0.11, body_y - 2.19, right + 0.11, body_y + segment + 2.19)
         d.box("npc", left - 0.1, body_y - 2.18, right + 0.1, body_y + segment + 2.18)
 
-        # joins alternate between the top and the bottom heads
+        # met1 joins alternate between the top and the bottom heads
         active = heads[1:-1]
         for index in range(segments - 1):
             end = 1 - index % 2
             near, far = active[index][end], active[index + 1][end]
-            low = near[3] - 0.5 if end else near[1]
-            d.box("li", near[0], low, far[2], low + 0.5)
+            for head in (near, far):
+                mcon_stripe(d, (head[0] + head[2]) / 2, head[1] + 0.08, head[3] - 0.08)
+            low = near[3] - 0.5 if end else near[1] + 0.2
+            d.box("met1", near[0] + 0.045, low, far[2] - 0.045, low + 0.3)
 
         # free ends down to the tracks, over their own segment when the end is at the top
         last = active[-1][0] if segments % 2 == 0 else active[-1][1]
