@@ -525,8 +525,9 @@ def resistor_row(d, x0, y0, letters, bus_x):
     x = x0 + 0.6
     for letter in letters:
         first, second, length, segments = BIAS_RESISTORS[letter]
+        # An even count brings both free ends to the bottom heads, next to the channel.
         segment = snap(length / segments)
-        assert abs(segment * segments - length) < 0.01 * length
+        assert segments % 2 == 0 and abs(segment * segments - length) < 0.01 * length
         heads = [res_high_po(d, x + index * pitch, body_y, segment) for index in range(segments + 2)]
         left, right = x, x + (segments + 1) * pitch + RES_W
         d.box("rpm", left - 0.2, body_y - 2.28, right + 0.2, body_y + segment + 2.28)
@@ -543,9 +544,8 @@ def resistor_row(d, x0, y0, letters, bus_x):
             low = near[3] - 0.5 if end else near[1] + 0.2
             d.box("met1", near[0] + 0.045, low, far[2] - 0.045, low + 0.3)
 
-        # free ends down to the tracks, over their own segment when the end is at the top
-        last = active[-1][0] if segments % 2 == 0 else active[-1][1]
-        for net, head in ((first, active[0][0]), (second, last), ("vssa", heads[0][0]), ("vssa", heads[-1][0])):
+        # free ends down to the tracks
+        for net, head in ((first, active[0][0]), (second, active[-1][0]), ("vssa", heads[0][0]), ("vssa", heads[-1][0])):
             centre = (head[0] + head[2]) / 2
             stripe = mcon_stripe(d, centre, head[1] + 0.08, head[3] - 0.08)
             d.box("met1", centre - 0.13, tracks[net] - 0.16, centre + 0.13, stripe[3])

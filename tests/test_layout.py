@@ -105,3 +105,17 @@ def test_mirrored_boxes_come_back_as_drawn_locally():
 def test_cuts_keep_their_pitch_on_the_grid():
     centres = core.cuts(0.0, 2.913, 0.17, 0.19, 0.0)
     assert all(abs(later - earlier - 0.36) < 1e-9 for earlier, later in zip(centres, centres[1:]))
+
+
+def test_bias_rows_hold_every_finger_once():
+    for letter, device in core.BIAS_DEVICES.items():
+        placed = sum(letters.count(letter) for kind, letters in core.BIAS_ROWS if kind != "res")
+        assert placed == device[5], letter
+    for letters in (letters for kind, letters in core.BIAS_ROWS if kind != "res"):
+        assert letters.count("x") in (0, 2) and (letters[0] == letters[-1] == "x" or "x" not in letters)
+
+
+def test_resistors_fold_back_to_the_channel():
+    for first, second, length, segments in core.BIAS_RESISTORS.values():
+        assert segments % 2 == 0
+        assert core.snap(length / segments) * segments == pytest.approx(length, rel=0.01)
