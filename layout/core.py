@@ -36,35 +36,45 @@ BANK_PLAN = [
 ]
 
 # ci_bias devices: drain, gate, source, finger width and length, and fingers (the
-# schematic's m, or its width over the finger width), one letter each in the rows below
+# schematic's m), one letter each in the rows below
+REPLICA_FINGERS = 350     # Nreplica's m, set by the cell current
+REPLICA_ROWS = 10
 BIAS_DEVICES = {
-    "d": ("pgate", "pgate", "vdda", 5.0, 2.0, 4),        # Pdiode 20/2
-    "w": ("ngate", "pgate", "degen", 5.0, 2.0, 16),      # Pwide 80/2
-    "p": ("shift", "pgate", "vdda", 5.0, 2.0, 1),        # Preplica 5/2
-    "m": ("pgate", "ngate", "vssa", 2.0, 4.0, 1),        # Nmirror 2/4
-    "n": ("ngate", "ngate", "vssa", 2.0, 4.0, 1),        # Ndiode 2/4
-    "s": ("vb", "ngate", "vssa", 2.0, 4.0, 7),           # Nsink 14/4
-    "h": ("shift", "shift", "replica", 4.0, 2.0, 1),     # Nshift 4/2
-    "f": ("vdda", "shift", "vb", 4.0, 2.0, 28),          # Nfollow 112/2
-    "r": ("replica", "replica", "vssa", 18.5, 1.0, 20),  # Nreplica 370/1
-    "k": ("pgate", "kick", "vssa", 0.42, 1.0, 1),        # Nkick 0.42/1
-    "q": ("kick", "replica", "vssa", 4.0, 1.0, 1),       # Nquiet 4/1
+    "d": ("pgate", "pgate", "vdda", 5.0, 2.0, 4),                 # Pdiode
+    "w": ("ngate", "pgate", "degen", 5.0, 2.0, 16),               # Pwide
+    "p": ("shift", "pgate", "vdda", 5.0, 2.0, 1),                 # Preplica
+    "e": ("gs_drain", "pgate", "vdda", 5.0, 2.0, 1),              # Pfeed
+    "c": ("pgate", "shift", "mirror_drain", 4.0, 1.0, 1),         # Ncascode
+    "m": ("mirror_drain", "ngate", "vssa", 2.0, 4.0, 1),          # Nmirror
+    "n": ("ngate", "ngate", "vssa", 2.0, 4.0, 1),                 # Ndiode
+    "s": ("vb", "ngate", "vssa", 2.0, 4.0, 7),                    # Nsink
+    "g": ("gs_drain", "gs_gate", "vssa", 2.0, 4.0, 1),            # Ngs
+    "o": ("vdda", "gs_drain", "gs_gate", 4.0, 1.0, 1),            # Ncopy
+    "k": ("pgate", "kick", "vssa", 0.42, 1.0, 1),                 # Nkick
+    "q": ("kick", "replica", "vssa", 4.0, 1.0, 1),                # Nquiet
+    "h": ("shift", "shift", "replica", 4.0, 2.0, 1),              # Nshift
+    "f": ("vdda", "shift", "vb", 4.0, 2.0, 28),                   # Nfollow
+    "r": ("replica", "replica", "replica_source", 2.0, 1.0, REPLICA_FINGERS),  # Nreplica
 }
 
-# rows bottom up, left to right; x is an end dummy on the row's bulk, R a row of resistors
-BIAS_ROWS = [
-    ("nfet", "x" + "r" * 20 + "x"),
+# rows bottom up, left to right; x is an end dummy on the row's bulk, a res row holds resistors
+REPLICA_ROW = -(-REPLICA_FINGERS // REPLICA_ROWS)
+BIAS_ROWS = [("nfet", "x" + "r" * min(REPLICA_ROW, REPLICA_FINGERS - row * REPLICA_ROW) + "x")
+             for row in range(REPLICA_ROWS)] + [
     ("nfet", "x" + "f" * 14 + "x"),
     ("nfet", "x" + "f" * 7 + "h" + "f" * 7 + "x"),
     ("nfet", "xsssmsnsssx"),
-    ("nfet", "kq"),
-    ("res", "R"),
-    ("pfet", "xwwdwwwwdwwpwwdwwwwdwwx"),
+    ("nfet", "kqcog"),
+    ("res", "RTB"),
+    ("pfet", "xwwdwwwwdwwpewwdwwwwdwwx"),
 ]
 
-# resistors: first and second terminal, length and segments, all res_high_po of RES_W
+# resistors: first and second terminal, length and segments, all res_high_po of RES_W; the
+# divider's two resistors share one segment length
 BIAS_RESISTORS = {
-    "R": ("vdda", "degen", 250.0, 10),                   # Rdegen
+    "R": ("vdda", "degen", 250.0, 10),                            # Rdegen
+    "T": ("gs_gate", "replica_source", 1200.0, 40),               # Rtop
+    "B": ("replica_source", "vssa", 60.0, 2),                     # Rbottom
 }
 RES_W = 0.35
 RES_SPACE = 0.48
@@ -73,6 +83,7 @@ RES_SPACE = 0.48
 BIAS_CAPS = [
     ("vb", "vssa", 28.0),                                # Cvb
     ("shift", "vssa", 20.0),                             # Cshift
+    ("gs_drain", "vssa", 5.0),                           # Ccomp
     ("kick", "vdda", 3.0),                               # Cstart
 ]
 BIAS_PORTS = ["vb", "vdda", "vssa"]
