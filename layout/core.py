@@ -628,8 +628,10 @@ def ci_bias(layout):
     y = 0.0
     taken = set()
     for kind, letters in BIAS_ROWS:
-        row = resistor_row if kind == "res" else lambda *place: finger_row(*place[:3], kind, *place[3:])
-        y, tracks = row(d, x0, y, letters, bus_x)
+        if kind == "res":
+            y, tracks = resistor_row(d, x0, y, letters, bus_x)
+        else:
+            y, tracks = finger_row(d, x0, y, kind, letters, bus_x)
         taken |= tracks
 
     # capacitors left of the buses
@@ -637,6 +639,7 @@ def ci_bias(layout):
     for top, bottom, side in BIAS_CAPS:
         bias_cap(d, -2.4, cap_y, side, top, bottom, bus_x, taken)
         cap_y += side + 2.0
+
     # Buses end at their last tap, which keeps their coupling to each other low.
     for net, x_bus in bus_x.items():
         levels = d.reach[net]
