@@ -1,6 +1,6 @@
 DANSAR ci-cell array: P and N packets of 15 counts with ideal group switches
 
-* supply and bias
+* supply and bias, settled long before the firings at 20 us
 Vsupply vdda_src 0 pwl(0 0 1u {vdd})
 Rsupply vdda_src vdda 10
 Xbias vb vdda 0 ci_bias
