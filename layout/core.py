@@ -37,7 +37,7 @@ BANK_PLAN = [
 
 # ci_bias devices: drain, gate, source, finger width and length, and fingers (the
 # schematic's m), one letter each in the rows below
-REPLICA_FINGERS = 240     # Nreplica's m, set by the cell current
+REPLICA_FINGERS = 197     # Nreplica's m, set by the cell current
 REPLICA_ROWS = 10
 BIAS_DEVICES = {
     "d": ("pgate", "pgate", "vdda", 5.0, 2.0, 4),                 # Pdiode
