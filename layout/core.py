@@ -21,15 +21,18 @@ ROW_HEIGHT = 4.2          # a row of up to seven tracks
 TRACK_PITCH = 0.4
 BUS_PITCH = 0.4
 
-# One bank, bottom row first: groups 0 to 4, the half cell's lower and upper unit (L, U)
-# and dummies (D). Every group is point-symmetric about the bank centre, except group 0.
+# The P bank, bottom row first: groups 0 to 4, the half cell's lower and upper unit (L, U)
+# and dummies (D). Every group but group 0 is point-symmetric about the bank centre. The N
+# bank is this plan turned by half a turn, so that each N cell sits where its P cell would
+# after the array is mirrored left to right and top to bottom.
 BANK_PLAN = [
     ["g3", "g3", "g3", "g3"],
     ["g4", "g4", "g4", "g4"],
     ["g4", "g4", "g4", "g4"],
-    ["g2", "g1", "D", "g2"],
-    ["g0", "L", "U", "D"],
-    ["g2", "D", "g1", "g2"],
+    ["g2", "D", "D", "g2"],
+    ["D", "g1", "g0", "D"],
+    ["L", "U", "g1", "D"],
+    ["g2", "D", "D", "g2"],
     ["g4", "g4", "g4", "g4"],
     ["g4", "g4", "g4", "g4"],
     ["g3", "g3", "g3", "g3"],
@@ -383,12 +386,12 @@ def ci_array(layout):
     # rows, a dummy row below and above
     plan = [["D"] * len(BANK_PLAN[0])] + BANK_PLAN + [["D"] * len(BANK_PLAN[0])]
     y = 0.0
-    # The N bank is the P bank mirrored about the array's centre line, cells included, and
-    # the rows below the centre route P lines first while those above route N lines first,
-    # so that both banks see the same wiring.
+    # N cells are drawn mirrored, and the lower half of the rows routes P lines first while
+    # the upper half routes N lines first, so that both banks see the same wiring.
     for row, bank_row in enumerate(plan):
-        kinds = [pair for p_kind, n_kind in zip(bank_row, bank_row[::-1]) for pair in (("p", p_kind), ("n", n_kind))]
-        nets = row_nets(kinds, "p" if row <= len(plan) // 2 else "n")
+        n_row = plan[len(plan) - 1 - row][::-1]
+        kinds = [pair for p_kind, n_kind in zip(bank_row, n_row) for pair in (("p", p_kind), ("n", n_kind))]
+        nets = row_nets(kinds, "p" if row < len(plan) / 2 else "n")
         heights = track_heights(len(nets))
         # A row's last track keeps 0.9 um from the top-plate track of the row above.
         height = max(ROW_HEIGHT, snap(heights[-1] + 0.65)) if nets else ROW_HEIGHT
