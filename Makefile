@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl test demo signoff crossed clean
+.PHONY: all deps rtl layout test demo signoff crossed clean
 
 all: rtl
 
@@ -14,6 +14,10 @@ deps:
 rtl:
 	$(MAKE) -C rtl cosim
 
+# Drawn leaves for sign-off, written to build/layout
+layout:
+	$(PYTHON) layout/core.py
+
 test: rtl
 	$(MAKE) -C rtl test
 	$(PYTHON) -m pytest -q
@@ -22,7 +26,7 @@ test: rtl
 demo: rtl
 	$(PYTHON) dansar/demo.py
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/dansar.toml -j $(JOBS)
 
 # Block benches at the corners of benches/crossed.toml, outside CI (make -j crossed).
