@@ -1,6 +1,8 @@
 # DANSAR build, tests and sign-off
 
 PYTHON ?= python3
+# the kit's tools install a Python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS   ?= $(shell nproc)
 
 .PHONY: all deps rtl layout test demo signoff crossed clean
@@ -16,7 +18,7 @@ rtl:
 
 # Drawn leaves for sign-off, written to build/layout
 layout:
-	$(PYTHON) layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py
 
 test: rtl
 	$(MAKE) -C rtl test
