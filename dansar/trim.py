@@ -24,11 +24,16 @@ COUNT_MAX = 15
 # against a window's edge goes on past it.
 OFFSET_WINDOW = 16
 FIRST_WINDOW = 7
-SECOND_WINDOW = 2
+SECOND_WINDOW = 3
 
-# Largest estimated relative residual, in counts, that the joint choice of counts accepts
-# freely. A centre is known to a quarter count, so the true residual can reach one count.
+# Largest estimated relative residual, in counts, that the joint choice of counts accepts.
+# A centre is known to a quarter count, so the true residual stays within 0.75 count (DR-3).
 RELATIVE_BOUND = 0.75
+
+# The joint choice weighs the largest code error against the largest relative residual
+# on these scales, in counts: about 1.8 LSB and 0.45 LSB at a 0.45 LSB packet
+CODE_SCALE = 4.0
+RELATIVE_SCALE = 1.0
 
 Measure = Callable[[Optional[int], int, int], int]
 Write = Callable[[Sequence[int]], None]
@@ -183,13 +188,30 @@ def residuals(absolute: dict[int, float], counts: dict[int, int]) -> tuple[dict[
     return left, relative
 
 
+def code_errors(left: dict[int, float], absolute: dict[int, float]) -> list[float]:
+    """Code error in counts at the centre of every MSB code.
+
+    The input is sampled on the raw array, so its scale follows the bits' absolute errors
+    with no count applied, while the DAC weighs each bit with its count: at code C the
+    error is the sum of the residuals `left` of the bits set, less C / 1024 of the sum of
+    the absolute errors of all five.
+    """
+    scale = sum(absolute.values())
+    errors = []
+    for pattern in range(32):
+        code = pattern * 32 + 16
+        errors.append(sum(left[bit] for bit in BITS if code >> bit & 1) - code / 1024 * scale)
+    return errors
+
+
 def choose_counts(centres: dict[int, float], searched: dict[int, int]) -> dict[int, int]:
     """The five counts chosen together.
 
     Counts chosen one bit at a time leave each bit within 0.75 count of the bits below,
     but a residual at bit 5 is copied into every larger bit, so the top codes move by
-    several LSB. Among the counts near each bit's absolute error that keep every relative
-    residual within RELATIVE_BOUND, we take those with the smallest absolute residual.
+    several LSB. Among the counts near each bit's absolute error that keep every
+    estimated relative residual within RELATIVE_BOUND, we take those with the smallest
+    code error over the 32 MSB codes, and on a tie the ones nearest the searched counts.
     """
     absolute = absolute_errors(centres, searched)
     choices = []
@@ -203,8 +225,9 @@ def choose_counts(centres: dict[int, float], searched: dict[int, int]) -> dict[i
         counts = dict(zip(BITS, candidate))
         left, relative = residuals(absolute, counts)
         worst_relative = max(abs(relative[bit]) for bit in BITS)
-        cost = (max(worst_relative, RELATIVE_BOUND), max(abs(left[bit]) for bit in BITS),
-                sum(left[bit] ** 2 + relative[bit] ** 2 for bit in BITS))
+        worst_code = max(abs(error) for error in code_errors(left, absolute))
+        cost = (max(worst_relative, RELATIVE_BOUND), max(worst_code / CODE_SCALE, worst_relative / RELATIVE_SCALE),
+                sum(abs(counts[bit] - searched[bit]) for bit in BITS))
         if best_cost is None or cost < best_cost:
             best, best_cost = counts, cost
     return best

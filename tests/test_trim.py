@@ -156,9 +156,14 @@ def test_residual_with_every_bit_wrong(seed):
 
 
 def convert(model, counts, level):
-    """Ideal SAR conversion of `level` (in LSB) with the model's trimmed weights."""
+    """SAR conversion of `level` (in LSB) with the model's trimmed weights.
+
+    The input is sampled on the whole array, so its charge follows the sum of the raw
+    weights, the redundant unit's too.
+    """
     weight = {bit: model.weight(bit + 1) - (model.packet * counts[bit] if bit in counts else 0.0)
               for bit in range(10)}
+    level *= sum(model.weight(index) for index in range(11)) / 1024
     code = 0
     for bit in range(9, -1, -1):
         trial = code | 1 << bit
@@ -280,7 +285,7 @@ def test_count_outside_the_pins_names_the_bit(error, count):
 
 @pytest.mark.parametrize("count", [COUNT_MIN, COUNT_MAX])
 def test_counts_at_the_ends_of_the_pins(count):
-    assert ModelConverter({9: count * PACKET_TT + 0.02}).run().counts[9] == count
+    assert ModelConverter({9: count * PACKET_TT + 0.02}).run().searched[9] == count
 
 
 @pytest.mark.parametrize("garbled", [2, -1, None, 0.5, 1.0, "1", 1.8])
@@ -355,10 +360,10 @@ def test_pin_word_range(count):
 
 def test_measurement_count():
     # With no error and no offset: five halvings of the 32-wide offset window, then for
-    # each bit four of the 15-wide first window and two of the 5-wide second window
+    # each bit four of the 15-wide first window and three of the 7-wide second window
     result = ModelConverter().run()
-    assert result.measurements == 5 + 5 * (4 + 2) == 35
-    assert ModelConverter().run(repeats=3).measurements == 3 * 35
+    assert result.measurements == 5 + 5 * (4 + 3) == 40
+    assert ModelConverter().run(repeats=3).measurements == 3 * 40
 
 
 def test_second_search_lands_in_its_window():
