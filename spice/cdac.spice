@@ -77,11 +77,20 @@ XMen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMei_n eni enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ drives 11 NAND gates
 XMei_p eni enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ drives 11 NAND gates
 
+* vref decoupling
+* The comparator's kick returns through the high bottom plates to vref, which comes
+* from outside through about 1 kOhm, so each side holds vref on its own capacitor.
+XCref vref vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF
+
 * bottom-plate drivers
 * The NAND and NOR gates are the input gates of each data line.
 * A driver is off (both devices) until en, so the sampler alone drives the plates while
 * tracking. Pull-ups are low-threshold PMOS with wells on vref: a standard PMOS at
 * vsg = 1.0 V cannot slew a 16-unit plate at ss_cold.
+* Every driver has the same on-resistance per unit of capacitance: W/L of 1.43 a unit
+* up and 0.42 a unit down, which gives the pull-downs the pull-ups' resistance at tt.
+* The comparator's common-mode kick on the top plates then moves both sides alike
+* whatever the code, where a stiffer side turned it into a differential step.
 * bit 9
 XMa10_n1 pu10 eni pa10 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa10_n2 pa10 d10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -91,8 +100,8 @@ XMo10_p1 po10 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMo10_p2 pd10 d10 po10 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo10_n1 pd10 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo10_n2 pd10 d10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu10 bp10 pu10 vref vref sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 16 units, settles in a few ns
-XMdd10 bp10 pd10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ 16 units
+XMdu10 bp10 pu10 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ 16 units
+XMdd10 bp10 pd10 vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ 16 units
 * bit 8
 XMa9_n1 pu9 eni pa9 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa9_n2 pa9 d9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -102,8 +111,8 @@ XMo9_p1 po9 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo9_p2 pd9 d9 po9 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo9_n1 pd9 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo9_n2 pd9 d9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu9 bp9 pu9 vref vref sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 8 units, settles in a few ns
-XMdd9 bp9 pd9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ 8 units
+XMdu9 bp9 pu9 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 8 units
+XMdd9 bp9 pd9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ 8 units
 * bit 7
 XMa8_n1 pu8 eni pa8 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa8_n2 pa8 d8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -113,8 +122,8 @@ XMo8_p1 po8 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo8_p2 pd8 d8 po8 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo8_n1 pd8 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo8_n2 pd8 d8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu8 bp8 pu8 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 4 units, settles in a few ns
-XMdd8 bp8 pd8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 4 units
+XMdu8 bp8 pu8 vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 4 units
+XMdd8 bp8 pd8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 4 units
 * bit 6
 XMa7_n1 pu7 eni pa7 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa7_n2 pa7 d7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -124,8 +133,8 @@ XMo7_p1 po7 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo7_p2 pd7 d7 po7 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo7_n1 pd7 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo7_n2 pd7 d7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu7 bp7 pu7 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 2 units, settles in a few ns
-XMdd7 bp7 pd7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 2 units
+XMdu7 bp7 pu7 vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 2 units
+XMdd7 bp7 pd7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 2 units
 * bit 5
 XMa6_n1 pu6 eni pa6 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa6_n2 pa6 d6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -135,8 +144,8 @@ XMo6_p1 po6 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo6_p2 pd6 d6 po6 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo6_n1 pd6 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo6_n2 pd6 d6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu6 bp6 pu6 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1 units, settles in a few ns
-XMdd6 bp6 pd6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 1 units
+XMdu6 bp6 pu6 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1 unit
+XMdd6 bp6 pd6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 1 unit
 * bit 4
 XMa5_n1 pu5 eni pa5 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa5_n2 pa5 d5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -146,8 +155,8 @@ XMo5_p1 po5 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo5_p2 pd5 d5 po5 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo5_n1 pd5 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo5_n2 pd5 d5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu5 bp5 pu5 vref vref sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 16 units, settles in a few ns
-XMdd5 bp5 pd5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ 16 units
+XMdu5 bp5 pu5 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ 16 units
+XMdd5 bp5 pd5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ 16 units
 * bit 3
 XMa4_n1 pu4 eni pa4 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa4_n2 pa4 d4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -157,8 +166,8 @@ XMo4_p1 po4 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo4_p2 pd4 d4 po4 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo4_n1 pd4 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo4_n2 pd4 d4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu4 bp4 pu4 vref vref sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 8 units, settles in a few ns
-XMdd4 bp4 pd4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ 8 units
+XMdu4 bp4 pu4 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 8 units
+XMdd4 bp4 pd4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ 8 units
 * bit 2
 XMa3_n1 pu3 eni pa3 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa3_n2 pa3 d3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -168,8 +177,8 @@ XMo3_p1 po3 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo3_p2 pd3 d3 po3 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo3_n1 pd3 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo3_n2 pd3 d3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu3 bp3 pu3 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 4 units, settles in a few ns
-XMdd3 bp3 pd3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 4 units
+XMdu3 bp3 pu3 vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 4 units
+XMdd3 bp3 pd3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 4 units
 * bit 1
 XMa2_n1 pu2 eni pa2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa2_n2 pa2 d2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -179,8 +188,8 @@ XMo2_p1 po2 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo2_p2 pd2 d2 po2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo2_n1 pd2 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo2_n2 pd2 d2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu2 bp2 pu2 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 2 units, settles in a few ns
-XMdd2 bp2 pd2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 2 units
+XMdu2 bp2 pu2 vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 2 units
+XMdd2 bp2 pd2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 2 units
 * bit 0
 XMa1_n1 pu1 eni pa1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa1_n2 pa1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -190,8 +199,8 @@ XMo1_p1 po1 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo1_p2 pd1 d1 po1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo1_n1 pd1 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo1_n2 pd1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu1 bp1 pu1 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1 units, settles in a few ns
-XMdd1 bp1 pd1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 1 units
+XMdu1 bp1 pu1 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1 unit
+XMdd1 bp1 pd1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 1 unit
 * redundant unit
 XMa0_n1 pu0 eni pa0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
 XMa0_n2 pa0 d0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ NAND stack
@@ -201,8 +210,8 @@ XMo0_p1 po0 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMo0_p2 pd0 d0 po0 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ NOR stack
 XMo0_n1 pd0 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
 XMo0_n2 pd0 d0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ NOR pull-down
-XMdu0 bp0 pu0 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1 units, settles in a few ns
-XMdd0 bp0 pd0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 1 units
+XMdu0 bp0 pu0 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1 unit
+XMdd0 bp0 pd0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ 1 unit
 
 * estimated wire loads
 Cw_topm topm vssa 3f

@@ -34,12 +34,22 @@ XMstrobe_n strobe strobe_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=
 
 * First stage
 XMtail1 tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 16 uA, pair in moderate inversion
-XMin_p di_p inp tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; offset sigma 1.9 mV
-XMin_n di_n inn tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; offset sigma 1.9 mV
+XMin_p di_p inp tail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset sigma 1.4 mV
+XMin_n di_n inn tail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset sigma 1.4 mV
 XMpre_p di_p strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMpre_n di_n strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XCint_p di_p vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, sets the noise
-XCint_n di_n vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, sets the noise
+XCint_p di_p vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF, sets the noise with the pair and reset gates
+XCint_n di_n vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF, sets the noise with the pair and reset gates
+
+* Neutralisation
+* As the integration nodes part, the pair's gate-drain capacitance pulls the
+* floating top plates together by about a quarter of their difference before the
+* latch fires. A capacitor from each input to the opposite integration node
+* couples the same step into the other plate, so this kick stays common-mode. It
+* is a little larger than the pair's overlap because it also takes out the
+* input-dependent part of the tail's step at the start of the strobe.
+XCneut_p inp di_n sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 ; 6.1 fF, matched by simulation
+XCneut_n inn di_p sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 ; 6.1 fF, matched by simulation
 
 * Second stage
 * The latch nodes carry 53 fF each and the NMOS pair is degenerated, so the
@@ -48,8 +58,8 @@ XCint_n di_n vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, sets the noise
 * decision, and a latch much faster than half a step can leave such a step with
 * its sign reversed.
 XMtail2 latch_tail strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, small drop
-XMlatch_pp latch_p latch_n latch_tail vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.6 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; charges the latch nodes at ss_cold
-XMlatch_pn latch_n latch_p latch_tail vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.6 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; charges the latch nodes at ss_cold
+XMlatch_pp latch_p latch_n latch_tail vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; long, for offset; charges the latch nodes at ss_cold
+XMlatch_pn latch_n latch_p latch_tail vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; long, for offset; charges the latch nodes at ss_cold
 XMlatch_np latch_p latch_n source_p vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; turns on early at ss_cold
 XMlatch_nn latch_n latch_p source_n vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; turns on early at ss_cold
 XRsource_p source_p vssa vssa sky130_fd_pr__res_high_po w=0.35 l=28 ; 26 kOhm, caps the latch gain at ff_hot
