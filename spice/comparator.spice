@@ -33,6 +33,8 @@ XMstrobe_p strobe strobe_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=
 XMstrobe_n strobe strobe_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * First stage
+* Input-referred offset sigma at tt, by group: pair 1.40 mV, latch PMOS 0.67 mV,
+* reset devices 0.51 mV, the rest under 0.03 mV (1.63 mV in all).
 XMtail1 tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 16 uA, pair in moderate inversion
 XMin_p di_p inp tail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset sigma 1.4 mV
 XMin_n di_n inn tail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; offset sigma 1.4 mV
