@@ -125,10 +125,14 @@ A second reading of the plan and the specification gave five more cases.
        bit is matched to the sum below it; code 960 can then move by several LSB while
        every residual passes.
      - high
-     - Still open. The procedure still trims bit by bit as planned. Choosing the five
-       counts together from the five measured errors is the planned change.
-     - Own row ``dc_code_error_mismatch``: the DC codes of the trim bench on its four
-       mismatch samples.
+     - The searches still write each bit's count before the next bit is searched, and the
+       five counts are then chosen together from the window centres against the code error
+       of the raw-sampled input (see the third review below). In the behavioural model the
+       share of dies with a DC error above 2 LSB fell from 35 to 54 % to 7 to 13 %. The row
+       stays pending until the transistor runs meet it.
+     - Own row ``dc_code_error_mismatch`` (it also prints the error with the offset taken
+       before trim removed); ``test_joint_counts_keep_the_top_codes`` in
+       ``tests/test_trim.py``.
    * - R2-2
      - At 1.62 V, 85 C and fast process the LSB-side plate rises to 1.91 V, above the
        reset switch's gate and well, and the switch conducts during conversion.
@@ -163,3 +167,156 @@ A second reading of the plan and the specification gave five more cases.
      - Partly built. ``trim.py`` takes an odd number of repeats and uses the majority at
        each search point. The model with noise, which must check it, is not built.
      - ``tests/test_trim.py`` majority cases; the model is listed in ``signoff/pending``.
+
+Review of the first converter
+-----------------------------
+
+The first converter was reviewed by reading its netlists, sequencer, trim code and benches,
+and by short whole-converter transients at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - LR-1
+     - In bit-9 trim frames the comparator's kick moved the plates by about 1.4 LSB within
+       2 ns of the strobe, through bit 9's weak driver and an undecoupled vref, so both
+       decisions went against the plates and bit 9 was left at 0.64 to 0.99 LSB.
+     - high
+     - Every bottom-plate driver has the same resistance per unit, pull-downs included; a
+       0.98 pF MIM capacitor decouples vref on each side; cross-coupled capacitors cancel
+       the input pair's gate-drain kick. The kick reads 0.026, 0.047 and 0.047 LSB at tt,
+       ss_cold and ff_hot. The trim bench prints the offset from the offset search as
+       ``offset_lsb``. A tt trim still left bit 9 at 0.54 LSB (see the design notes).
+     - Own row ``kick`` at every corner; the planted fault ``bit9_driver_narrow`` (kick
+       0.33 to 0.37 LSB with bit 9's driver at bit 8's width); ``residual_weight_error``.
+   * - LR-2
+     - The ripple rows ran with every count at zero, so no ci-cell fired, and a noiseless
+       input at a code centre could not show a shift under one LSB.
+     - medium
+     - The mid-scale deck runs with counts of plus and minus 8 on every bit from
+       ``tests/cases/trim_pins_large.spice``. The same deck converts eight inputs over the
+       bin of code 512 in eighths, quiet and rippled, in two runs of four.
+     - ``ripple_mean_shift`` and ``ripple_rms_spread``; own rows ``dither_mean_shift`` and
+       ``dither_rms_change`` at tt, each half of the inputs holding the limit on its own.
+   * - LR-3
+     - The cell integrates a current for a clock-defined time, so the packet followed the
+       bias current and not the LSB charge (0.31 to 0.66 LSB over the corners).
+     - medium
+     - See the ci_dac notes for the window timer and bias of this round.
+     - Own rows ``ci_packet_size`` and ``ci_packet_size_n`` at the three corners and the
+       crossed corners; the held-trim check waits for the model.
+   * - LR-4
+     - Groups were single wide devices with widths tuned at tt.
+     - low
+     - One unit cell subcircuit, instanced 1, 2, 4, 8 and 16 times per group, and the half
+       cell built from two of them in series, in the drawn leaf ``ci_array``.
+     - The ``ci_packet`` bench at 1, 15, 16 and 31 counts with its step row; LVS of the
+       drawn array (``signoff/ci_array.toml``).
+   * - LR-5
+     - A trim run simulated about 340 us and CI could not finish on a slower machine.
+     - high
+     - Trim frames run back to back with the decision edge starting the next frame; the
+       searches start in windows; the mid-scale run converts its quiet input once. The
+       budgets are still missed on this machine (see the README's run times).
+     - The bench times and their sum in the README, from the CI log.
+   * - LR-6
+     - The comparator's offset was past its 3-sigma budget.
+     - medium
+     - Offset shares found by DC sensitivity; larger input pair and latch PMOS. 4.44 mV
+       at 3 sigma against 6.3 mV.
+     - Own row ``comparator_offset`` over 20 samples (statistic 3sigma);
+       ``dc_code_error_mismatch`` with the offset printed beside it.
+
+Review of the changed trim frame and count choice
+-------------------------------------------------
+
+The back-to-back trim frame, the search windows and the joint choice of counts were reviewed
+by a reviewer who had only the specification, the plan and the changes. Behavioural models
+were used to check the numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - T-1
+     - The joint choice accepted an estimated relative residual of 0.75 count, which the
+       quarter-count resolution of a window centre can make 1.0 count, 0.55 LSB at a
+       0.55 LSB packet.
+     - high
+     - Open in part. The bound stays at 0.75 count because 0.5 count left 18 to 33 % of
+       model dies above 2 LSB of DC error. The choice now also weighs the relative
+       residual, and prefers the searched counts on a tie. In 200 model dies the relative
+       residual stays under 0.5 LSB at 0.37 and 0.45 LSB packets and exceeds it in 3 % at
+       0.55 LSB.
+     - ``residual_weight_error`` and ``residual_weight_error_mismatch``; the listed misses
+       at a 0.55 LSB packet in ``tests/test_trim.py``.
+   * - T-2
+     - The joint choice matched the MSB bits to the LSB half, while the input is sampled on
+       the raw array, so a correction shared by the MSB bits became a gain error: an ideal
+       converter with the LSB half 0.02 LSB light ended 3 LSB off at the top codes.
+     - high
+     - The choice minimises the estimated code error over the 32 MSB codes, with the gain
+       taken from the raw weights.
+     - ``test_joint_counts_keep_the_top_codes``; ``dc_code_error`` and
+       ``dc_code_error_mismatch``.
+   * - T-3
+     - A trim run takes about 37 CPU-minutes against the 15-minute budget.
+     - high
+     - Open. Separate sessions per DC conversion would cut wall time but not CPU time and
+       were not built. The figures are recorded in the README.
+     - The README's run times.
+   * - T-4
+     - In trim cycle 0 the drivers must be enabled while the sample switches are on, which
+       the sampler's ``released`` as the plan words it would not allow.
+     - medium
+     - No change. ``released`` follows the input gates, which stay off in trim mode, so the
+       drivers hold S0 through sampling.
+     - The plate steps that the trim bench reads in every residual frame.
+   * - T-5
+     - A frame lasts 3 to 6 cycles with the number of cells, so a procedure that predicts
+       its length reads a stale decision.
+     - medium
+     - No change needed. The session stops on the rise of comp_en, whatever the frame length,
+       and reads cal_out after the decision edge that follows.
+     - ``run_trim_frame`` and ``measure_next`` cases in ``rtl/tb_sequencer.sv``.
+   * - T-6
+     - A re-search against an assumed window end could alternate between windows to a
+       false cal_count error.
+     - medium
+     - Already so. The search records the values it measured and widens only past an end
+       it did not measure, and windows are clipped to -64 to 63.
+     - ``test_search_goes_past_the_window`` in ``tests/test_trim.py``.
+   * - T-L1
+     - A second window of plus or minus 2 half counts has no margin for quantisation.
+     - low
+     - Plus or minus 3, and each bit's windows start from the offset the bit before showed.
+     - ``test_windows_follow_an_offset_that_moves_with_the_state``.
+   * - T-L2
+     - Joint-choice candidates could leave the pins' range.
+     - low
+     - Candidates outside -16 to 15 are dropped.
+     - ``test_counts_at_the_ends_of_the_pins``.
+   * - T-L3
+     - Rounding ties were not defined.
+     - low
+     - A centre at k + 0.5 counts rounds up; the joint choice breaks ties toward the
+       searched counts.
+     - ``tests/test_trim.py``.
+   * - T-L4
+     - The order of cal_out and a restart on the same edge, and cal_out's reset value, were
+       not stated.
+     - low
+     - cal_out takes the decision on a decision edge with cal_en high, also when the frame
+       restarts on it, and resets to 0.
+     - ``rtl/tb_sequencer.sv`` (decision and reset cases).

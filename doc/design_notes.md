@@ -141,14 +141,117 @@ for the whole window; the inverter chain was rebuilt. A 290 fF window-delay capa
 and 0.5 um recharge gates cost 2.5 uA; 100 fF with a 280 kOhm resistor and 0.35 um
 gates took that down.
 
-## Open
+## Bit 9 and the comparator kick
 
-**Bit 9 left at 0.6 to 1.0 LSB after trim.** In the first CI run, bits 5 to 8 ended
-within 0.1 LSB on the plates at every corner, but bit 9 ended at 0.99 LSB (tt), 0.76 LSB
-(ss_cold) and 0.64 LSB (ff_hot). In the bit-9 frames both search directions flip at the
-same cal_count (-4.5 half counts at ss_cold), while every other bit and the offset frame
-show the comparator's offset of 7 to 12 half counts as a spread between the two
-directions. A probe of the plates in a bit-9 frame with nothing fired shows a step of
--0.03 LSB, so the array is right and the decisions are wrong by about two counts. The
-comparator's effective offset therefore depends on the array state in a bit-9
-transition. The cause is not found yet.
+**Bit 9 was left at 0.6 to 1.0 LSB after trim.** In the first converter's CI run, bits 5 to
+8 ended within 0.1 LSB on the plates but bit 9 did not, and the comparator's offset seemed
+to change in bit-9 frames. The cause was the comparator's common-mode kick turned
+differential by an unequal bottom plate: bit 9's pull-up had half the drive per unit of the
+other bits, and vref had no decoupling in the macro. The new `kick` bench (bit-9 trim
+frames of both directions, whole converter) read 1.49 LSB at tt, 1.23 at ss_cold and 1.80
+at ff_hot of plate movement between 1 ns before the strobe and the decision.
+
+- Scaling the pull-ups per unit and adding a 0.98 pF MIM decoupling capacitor per side
+  left 0.145 LSB, because the pull-downs were about 6.7 times stiffer per unit than the
+  pull-ups, and in a bit-9 frame P and N carry 16 against 15 units on pull-ups. Long
+  pull-downs matched at tt brought it to 0.032 LSB.
+- At ss_cold the pull-up to pull-down ratio drifts to 1.6 and the kick read 0.080 LSB.
+  Doubling both brought it to 0.047 LSB.
+- The input pair's gate-drain capacitance pulled the floating plates together by about a
+  quarter of their difference before the latch fired. Cross-coupled 6.1 fF MIM
+  capacitors from each input to the opposite integration node cancel it.
+- A slow tail gate to soften the common-mode edge changed nothing (0.144 against 0.145
+  LSB) and cost 0.16 uA, so it was dropped. 40 fF latch capacitors gave a wrong decision
+  at ff_hot in the comparator bench's 50 ns step pass and were restored to 53 fF.
+- The kick bench first took the decision where the latch nodes were half the supply
+  apart, which counted up to 0.07 LSB of regenerative kick. It now takes it at 10 %.
+
+The kick now reads 0.026, 0.047 and 0.047 LSB at tt, ss_cold and ff_hot (`signoff sim
+signoff/dansar.toml kick`, schematic). A tt trim on these blocks and the split ci_dac
+(before the window timer of ci_drive was final) still left bit 9 at 0.54 LSB on the plates,
+with the two bit-9 searches 1 half count apart against 9 for the other bits and the offset
+frame, so a state-dependent share remains that the kick bench does not see.
+
+**Comparator offset over budget.** A DC sensitivity with one device's gate shifted by 10 mV
+split the offset sigma at tt into 2.12 mV from the input pair, 1.29 mV from the latch PMOS,
+0.57 mV from the reset devices and 0.03 mV from the latch NMOS (2.55 mV in all). An input
+pair of 16/0.8 um, latch PMOS of 1.68/1.2 um and 20 fF integration capacitors give 1.40,
+0.67, 0.51 and 0.03 mV (1.63 mV). Twenty mismatch samples of `comparator_offset` give 1.39 mV
+sigma, 4.44 mV at 3 sigma against the 6.3 mV budget.
+
+## Trim procedure and simulation time
+
+**Trim frames cost five to eight cycles each.** A trim measurement sampled for two cycles,
+and the bench cut each frame short with a reset pulse and waited for the next edge, so a trim
+run simulated about 340 us. The sequencer now samples for one cycle in trim mode and starts the
+next measurement on the edge that takes the decision, and it takes cal_count only in the cycle
+that fires, so the procedure sets the next value during the sampling cycle. The searches start in
+windows around the expected flip (five, four and two or three frames for the offset, the first
+and the second direction), which gives 35 frames with no weight error. The tt run of the old
+circuit on the new frame (`signoff sim signoff/dansar.toml trim --corner tt`, schematic) simulated
+195.8 us with 50 frames of an earlier, wider window setting, and took 47 minutes with about ten
+other simulations on the machine.
+
+**A simulated microsecond costs about 13 s of CPU here.** Two mid-scale transients of 12 us and
+22 us (schematic, tt, the machine shared with other runs) took 84 s and 212 s, so a conversion
+cycle costs 12.8 s a microsecond, three times the figure behind the plan's budget. About 400 time
+points fall in each microsecond, nearly all within 40 ns of a clock edge, and device evaluation
+takes three quarters of the time. `.options bypass=1` cut a 13 us transient from 121 s to 76 s
+with the same time points, but in the ci_packet bench at the converter's settings it read the
+packet as 0.425 LSB instead of 0.454 LSB and the half cell at 0.26 mV instead of 0.38 mV, so it
+is not used.
+
+**Counts chosen one bit at a time move the top codes.** Because every bit is matched to the bits
+below it, a residual at bit 5 reaches bit 9 sixteen times. In 300 runs of the behavioural model
+in tests/test_trim.py (weight errors of 0.2 to 0.8 LSB sigma, 1 LSB offset sigma, 0.45 LSB
+packet), 45 % gave a DC code error above 2 LSB. The five counts are now chosen together from the
+window centres, keeping each estimated relative residual within 0.75 count. That gave 8 % above
+2 LSB and no relative residual above 0.5 LSB at that packet. A first version that reconstructed
+the absolute errors without that bound chased the quarter-count quantization of the window
+centres, which doubles at every bit, and left relative residuals of up to 1.2 counts.
+
+**Supply ripple moves codes once the cells fire.** With the large counts of
+tests/cases/trim_pins_large.spice, the first dithered run (inputs 0 to 3/8 LSB, old blocks, tt)
+converted all four inputs to 516 quiet and to 515, 516, 517 and 517 rippled: a mean shift of
+0.25 LSB and an rms change of 0.87 LSB against the 0.7 LSB row.
+
+**One sampling cycle did not reset the LSB-side plates at ss_cold.** With frames back to
+back, the second of two bit-9 frames started with 0.48 mV (about 0.3 LSB) left on the plates
+from the frame before (schematic, ss_cold). The stacked, long LSB-side reset switch is slow
+there. Trim frames sample for two cycles again, which costs one cycle a frame.
+
+## Layout
+
+**Bridge weight of -1.15 to -1.75 LSB in the first drawing.** Magic extracts about 0.45 fF
+of met4-to-met3 fringe between the bridge plates. A single central via3 on a minimal met4
+pad halved it. The extracted bridge then read -0.55 LSB at tt against -0.001 LSB on the
+schematic, so the side went from 2.046 um to 2.025 um, which gives +0.022, +0.080 and
+-0.136 LSB at tt, ss_cold and ff_hot (`signoff run signoff/bridge.toml`, extracted).
+
+**Array as one met3 plane with holes.** It broke Magic's wide-metal spacing and area rules
+(met3.3c/d, m3.6), and the upper half cell's island shorted to the plane. Each row now has its
+own metal3 strip under 3 um wide, with 0.5 um node pads.
+
+**Off-grid vias.** Snapping each edge made vias 0.145 to 0.155 um wide, and snapping each cut
+centre gave mcon gaps of 0.185 um. Centres are snapped, and only the first cut of a row,
+which the others follow at the pitch.
+
+**P and N banks unequal by up to 0.073 LSB.** The node lines of the N bank carried 17 % more
+capacitance, and since a node rises during the window, that changes the packet. The N bank is
+now the P plan turned half a turn with its cells mirrored, every P cell has a twin in the
+mirrored place, and the track order alternates between rows. The drawn banks differ by
+0.0008, 0.0017 and 0.0069 LSB at tt, ss_cold and ff_hot (`ci_array_balance`, extracted).
+
+**A duplicated track slot** let the node line of the group of 16 run 0.5 um from the next
+row's top-plate track and couple 5.9 fF. Tracks are de-duplicated and 0.9 um is kept above
+each row's last track.
+
+**ci_bias DRC.** Implant spacing between fingers (one implant box per row now), mcon outside
+li, N+ diffusion over 15 um from a tap on 18.5 um fingers (a second tap below), and a PMOS
+gate contact 0.19 um from P+ (moved to 0.25 um).
+
+**Resistor length in LVS.** Shortening the degeneration segments to offset their contact heads
+failed LVS, which compares the merged length within 1 %. The drawn length now equals the
+schematic's, and the extracted core current is about 3 % below the schematic's (2.60, 2.20
+and 3.00 uA against 2.69, 2.27 and 3.11 uA at tt, ss_cold and ff_hot). An odd segment count
+shorted the last segment through its return stripe, so every count is even.
