@@ -1,4 +1,5 @@
 DANSAR ci_dac charge packet per count
+.include spice/ci_dac.spice
 
 * supply and bias
 Vsupply vdda_src 0 pwl(0 0 2u {vdd})
@@ -102,60 +103,64 @@ meas tran vb_rest find v(vb) at=52495n
 meas tran vb_low min v(vb) from=52500.5n to=52813n
 meas tran vb_high max v(vb) from=52500.5n to=52813n
 
-let lsb = 0.578f
-let p1 = (before_p1 - after_p1) * ctop_p / lsb
-let p15 = (before_p15 - after_p15) * ctop_p / lsb
-let p16 = (before_p16 - after_p16) * ctop_p / lsb
-let p31 = (before_p31 - after_p31) * ctop_p / lsb
-let phalf = (before_phalf - after_phalf) * ctop_p / lsb
-let n1 = (after_n1 - before_n1) * ctop_n / lsb
-let n15 = (after_n15 - before_n15) * ctop_n / lsb
-let n16 = (after_n16 - before_n16) * ctop_n / lsb
-let n31 = (after_n31 - before_n31) * ctop_n / lsb
-let nhalf = (after_nhalf - before_nhalf) * ctop_n / lsb
+* this corner's LSB charge, 32 CDAC units times the LSB voltage
+meas tran qunit integ i(vunit) from=49990n to=50100n
+let lsb_charge = 32 * abs(qunit) * lsb_volts
+let lsb_fc = lsb_charge * 1e15
 
-let packet_p_lsb = p15 / 15
-let packet_n_lsb = n15 / 15
-let packet_half_lsb = (phalf + nhalf) / 2
+* packets in this corner's own LSB
+let p1 = (before_p1 - after_p1) * ctop_p / lsb_charge
+let p15 = (before_p15 - after_p15) * ctop_p / lsb_charge
+let p16 = (before_p16 - after_p16) * ctop_p / lsb_charge
+let p31 = (before_p31 - after_p31) * ctop_p / lsb_charge
+let phalf = (before_phalf - after_phalf) * ctop_p / lsb_charge
+let n1 = (after_n1 - before_n1) * ctop_n / lsb_charge
+let n15 = (after_n15 - before_n15) * ctop_n / lsb_charge
+let n16 = (after_n16 - before_n16) * ctop_n / lsb_charge
+let n31 = (after_n31 - before_n31) * ctop_n / lsb_charge
+let nhalf = (after_nhalf - before_nhalf) * ctop_n / lsb_charge
+
+let packet_p_real_lsb = p15 / 15
+let packet_n_real_lsb = n15 / 15
 let packet_pn_gap_lsb = abs(p15 - n15)
-let packet_31_lsb = p31
+let packet_half_lsb = (phalf + nhalf) / 2
+let half_ratio = packet_half_lsb / ((packet_p_real_lsb + packet_n_real_lsb) / 2)
+
+* 15 to 16 counts, in counts of the 31-count firing
+let step_p_count = (p16 - p15) * 31 / p31
+let step_n_count = (n16 - n15) * 31 / n31
+let step_error_count = abs(step_p_count - 1)
+if abs(step_n_count - 1) > step_error_count
+  let step_error_count = abs(step_n_count - 1)
+end
+
 let droop = abs(vb_low - vb_rest)
 let overshoot = abs(vb_high - vb_rest)
 if overshoot > droop
   let droop = overshoot
 end
 let vb_droop_mv = droop * 1000
-
-* per-count detail for the converter model
-let packet_p1_lsb = p1
-let packet_n1_lsb = n1
-let packet_p16_lsb = p16 / 16
-let packet_n16_lsb = n16 / 16
-let packet_n31_lsb = n31
-let half_ratio = packet_half_lsb / ((packet_p_lsb + packet_n_lsb) / 2)
 let ctop_p_ff = ctop_p * 1e15
 let ctop_n_ff = ctop_n * 1e15
 
-* the same packets in this corner's own LSB, 32 units times the LSB voltage
-meas tran qunit integ i(vunit) from=49990n to=50100n
-let lsb_fc = 32 * abs(qunit) * lsb_volts * 1e15
-let packet_p_real_lsb = packet_p_lsb * 0.578 / lsb_fc
-let packet_n_real_lsb = packet_n_lsb * 0.578 / lsb_fc
 echo "lsb_fc = $&lsb_fc"
 echo "packet_p_real_lsb = $&packet_p_real_lsb"
 echo "packet_n_real_lsb = $&packet_n_real_lsb"
-echo "packet_p_lsb = $&packet_p_lsb"
-echo "packet_n_lsb = $&packet_n_lsb"
+echo "packet_p1_lsb = $&p1"
+echo "packet_p15_lsb = $&p15"
+echo "packet_p16_lsb = $&p16"
+echo "packet_p31_lsb = $&p31"
+echo "packet_n1_lsb = $&n1"
+echo "packet_n15_lsb = $&n15"
+echo "packet_n16_lsb = $&n16"
+echo "packet_n31_lsb = $&n31"
+echo "step_p_count = $&step_p_count"
+echo "step_n_count = $&step_n_count"
+echo "step_error_count = $&step_error_count"
 echo "packet_half_lsb = $&packet_half_lsb"
-echo "packet_pn_gap_lsb = $&packet_pn_gap_lsb"
-echo "packet_31_lsb = $&packet_31_lsb"
-echo "vb_droop_mv = $&vb_droop_mv"
-echo "packet_p1_lsb = $&packet_p1_lsb"
-echo "packet_n1_lsb = $&packet_n1_lsb"
-echo "packet_p16_lsb = $&packet_p16_lsb"
-echo "packet_n16_lsb = $&packet_n16_lsb"
-echo "packet_n31_lsb = $&packet_n31_lsb"
 echo "half_ratio = $&half_ratio"
+echo "packet_pn_gap_lsb = $&packet_pn_gap_lsb"
+echo "vb_droop_mv = $&vb_droop_mv"
 echo "ctop_p_ff = $&ctop_p_ff"
 echo "ctop_n_ff = $&ctop_n_ff"
 .endc

@@ -1,4 +1,5 @@
 DANSAR ci_bias start-up from a 0 V supply
+.include spice/ci_dac.spice
 
 * supply ramp, the bias on its own source so that its current can be read
 Vramp vdda_ramp 0 pwl(0 0 10u {vdd})

@@ -5,8 +5,8 @@ Xinject drain gate source vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 XCnode plate bottom sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends ci_cell
 
-.subckt ci_array topp topn pgate0 pnode0 pgate1 pnode1 pgate2 pnode2 pgate3 pnode3 pgate4 pnode4 phalf_gate phalf_node phalf_middle ngate0
-+ nnode0 ngate1 nnode1 ngate2 nnode2 ngate3 nnode3 ngate4 nnode4 nhalf_gate nhalf_node nhalf_middle vssa
+.subckt ci_array topp topn pgate0 pnode0 pgate1 pnode1 pgate2 pnode2 pgate3 pnode3 pgate4 pnode4 phalf_gate phalf_node phalf_middle phalf_stack ngate0
++ nnode0 ngate1 nnode1 ngate2 nnode2 ngate3 nnode3 ngate4 nnode4 nhalf_gate nhalf_node nhalf_middle nhalf_stack vssa
 
 * P side, group of 1
 Xpgroup0_unit0 topp pgate0 pnode0 pnode0 vssa vssa ci_cell
@@ -51,7 +51,7 @@ Xpgroup4_unit15 topp pgate4 pnode4 pnode4 vssa vssa ci_cell
 
 * P side, half cell
 * Two stacked units with their capacitors in series give half the current into half
-* the capacitance. The series node is cleared through its own port.
+* the capacitance. The stack and series nodes are cleared through their own ports.
 Xphalf_upper topp phalf_gate phalf_stack phalf_node phalf_middle vssa ci_cell
 Xphalf_lower phalf_stack phalf_gate phalf_node phalf_middle vssa vssa ci_cell
 
@@ -98,38 +98,41 @@ Xngroup4_unit15 topn ngate4 nnode4 nnode4 vssa vssa ci_cell
 
 * N side, half cell
 * Two stacked units with their capacitors in series give half the current into half
-* the capacitance. The series node is cleared through its own port.
+* the capacitance. The stack and series nodes are cleared through their own ports.
 Xnhalf_upper topn nhalf_gate nhalf_stack nhalf_node nhalf_middle vssa ci_cell
 Xnhalf_lower nhalf_stack nhalf_gate nhalf_node nhalf_middle vssa vssa ci_cell
 
 * estimated wire loads
-Cw_pgate0 pgate0 vssa 1.15f
-Cw_pnode0 pnode0 vssa 1.15f
-Cw_pgate1 pgate1 vssa 1.3f
-Cw_pnode1 pnode1 vssa 1.3f
-Cw_pgate2 pgate2 vssa 1.6f
-Cw_pnode2 pnode2 vssa 1.6f
-Cw_pgate3 pgate3 vssa 2.2f
-Cw_pnode3 pnode3 vssa 2.2f
-Cw_pgate4 pgate4 vssa 3.4f
-Cw_pnode4 pnode4 vssa 3.4f
-Cw_phalf_gate phalf_gate vssa 1.3f
-Cw_phalf_node phalf_node vssa 1.3f
-Cw_phalf_middle phalf_middle vssa 0.3f
+* Every group is spread over the array, so its line length grows with its cell count.
+Cw_pgate0 pgate0 vssa 0.2f
+Cw_pnode0 pnode0 vssa 0.15f
+Cw_pgate1 pgate1 vssa 0.4f
+Cw_pnode1 pnode1 vssa 0.3f
+Cw_pgate2 pgate2 vssa 0.8f
+Cw_pnode2 pnode2 vssa 0.6f
+Cw_pgate3 pgate3 vssa 1.6f
+Cw_pnode3 pnode3 vssa 1.2f
+Cw_pgate4 pgate4 vssa 3.2f
+Cw_pnode4 pnode4 vssa 2.4f
+Cw_phalf_gate phalf_gate vssa 0.4f
+Cw_phalf_node phalf_node vssa 0.15f
+Cw_phalf_middle phalf_middle vssa 0.15f
+Cw_phalf_stack phalf_stack vssa 0.1f
 Cw_topp topp vssa 8f
-Cw_ngate0 ngate0 vssa 1.15f
-Cw_nnode0 nnode0 vssa 1.15f
-Cw_ngate1 ngate1 vssa 1.3f
-Cw_nnode1 nnode1 vssa 1.3f
-Cw_ngate2 ngate2 vssa 1.6f
-Cw_nnode2 nnode2 vssa 1.6f
-Cw_ngate3 ngate3 vssa 2.2f
-Cw_nnode3 nnode3 vssa 2.2f
-Cw_ngate4 ngate4 vssa 3.4f
-Cw_nnode4 nnode4 vssa 3.4f
-Cw_nhalf_gate nhalf_gate vssa 1.3f
-Cw_nhalf_node nhalf_node vssa 1.3f
-Cw_nhalf_middle nhalf_middle vssa 0.3f
+Cw_ngate0 ngate0 vssa 0.2f
+Cw_nnode0 nnode0 vssa 0.15f
+Cw_ngate1 ngate1 vssa 0.4f
+Cw_nnode1 nnode1 vssa 0.3f
+Cw_ngate2 ngate2 vssa 0.8f
+Cw_nnode2 nnode2 vssa 0.6f
+Cw_ngate3 ngate3 vssa 1.6f
+Cw_nnode3 nnode3 vssa 1.2f
+Cw_ngate4 ngate4 vssa 3.2f
+Cw_nnode4 nnode4 vssa 2.4f
+Cw_nhalf_gate nhalf_gate vssa 0.4f
+Cw_nhalf_node nhalf_node vssa 0.15f
+Cw_nhalf_middle nhalf_middle vssa 0.15f
+Cw_nhalf_stack nhalf_stack vssa 0.1f
 Cw_topn topn vssa 8f
 
 .ends ci_array
