@@ -74,10 +74,10 @@ XPpgroup0_off1 pgroup0_off pgroup0_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPpgroup0_off2 pgroup0_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNpgroup0_on pgroup0_on pgroup0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPpgroup0_on pgroup0_on pgroup0_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xpgroup0_pass vb pgroup0_on pgate0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; scales with the group, so every gate line rises alike
-Xpgroup0_ground pgate0 pgroup0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; scales with the group
-Xpgroup0_discharge pnode0 discharge pgroup0_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; unit switch
-Xpgroup0_select pgroup0_sink pgroup0_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; unit switch
+Xpgroup0_pass vb pgroup0_on pgate0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xpgroup0_ground pgate0 pgroup0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xpgroup0_discharge pnode0 discharge pgroup0_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup0_select pgroup0_sink pgroup0_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
 Xpgroup0_recharge pnode0 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * P side, group of 2
@@ -91,11 +91,11 @@ XPpgroup1_off1 pgroup1_off pgroup1_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPpgroup1_off2 pgroup1_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNpgroup1_on pgroup1_on pgroup1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPpgroup1_on pgroup1_on pgroup1_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xpgroup1_pass vb pgroup1_on pgate1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; scales with the group, so every gate line rises alike
-Xpgroup1_ground pgate1 pgroup1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; scales with the group
-Xpgroup1_discharge pnode1 discharge pgroup1_sink vssa sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; 2 unit switches
-Xpgroup1_select pgroup1_sink pgroup1_enable vssa vssa sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; 2 unit switches
-Xpgroup1_recharge pnode1 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xpgroup1_pass vb pgroup1_on pgate1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xpgroup1_ground pgate1 pgroup1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xpgroup1_discharge pnode1 discharge pgroup1_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup1_select pgroup1_sink pgroup1_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup1_recharge pnode1 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * P side, group of 4
 XNpgroup2_in pgroup2_enable_b firep2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -108,11 +108,11 @@ XPpgroup2_off1 pgroup2_off pgroup2_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPpgroup2_off2 pgroup2_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNpgroup2_on pgroup2_on pgroup2_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPpgroup2_on pgroup2_on pgroup2_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xpgroup2_pass vb pgroup2_on pgate2 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; scales with the group, so every gate line rises alike
-Xpgroup2_ground pgate2 pgroup2_off vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; scales with the group
-Xpgroup2_discharge pnode2 discharge pgroup2_sink vssa sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; 4 unit switches
-Xpgroup2_select pgroup2_sink pgroup2_enable vssa vssa sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; 4 unit switches
-Xpgroup2_recharge pnode2 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xpgroup2_pass vb pgroup2_on pgate2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xpgroup2_ground pgate2 pgroup2_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xpgroup2_discharge pnode2 discharge pgroup2_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup2_select pgroup2_sink pgroup2_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup2_recharge pnode2 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * P side, group of 8
 XNpgroup3_in pgroup3_enable_b firep3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -125,11 +125,11 @@ XPpgroup3_off1 pgroup3_off pgroup3_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPpgroup3_off2 pgroup3_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNpgroup3_on pgroup3_on pgroup3_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPpgroup3_on pgroup3_on pgroup3_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xpgroup3_pass vb pgroup3_on pgate3 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; scales with the group, so every gate line rises alike
-Xpgroup3_ground pgate3 pgroup3_off vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; scales with the group
-Xpgroup3_discharge pnode3 discharge pgroup3_sink vssa sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 ; 8 unit switches
-Xpgroup3_select pgroup3_sink pgroup3_enable vssa vssa sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 ; 8 unit switches
-Xpgroup3_recharge pnode3 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xpgroup3_pass vb pgroup3_on pgate3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xpgroup3_ground pgate3 pgroup3_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xpgroup3_discharge pnode3 discharge pgroup3_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup3_select pgroup3_sink pgroup3_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup3_recharge pnode3 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * P side, group of 16
 XNpgroup4_in pgroup4_enable_b firep4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -142,11 +142,11 @@ XPpgroup4_off1 pgroup4_off pgroup4_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPpgroup4_off2 pgroup4_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNpgroup4_on pgroup4_on pgroup4_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPpgroup4_on pgroup4_on pgroup4_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xpgroup4_pass vb pgroup4_on pgate4 vssa sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.95 as=1.95 pd=14 ps=14 ; scales with the group, so every gate line rises alike
-Xpgroup4_ground pgate4 pgroup4_off vssa vssa sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.95 as=1.95 pd=14 ps=14 ; scales with the group
-Xpgroup4_discharge pnode4 discharge pgroup4_sink vssa sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9 ; 16 unit switches
-Xpgroup4_select pgroup4_sink pgroup4_enable vssa vssa sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9 ; 16 unit switches
-Xpgroup4_recharge pnode4 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xpgroup4_pass vb pgroup4_on pgate4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xpgroup4_ground pgate4 pgroup4_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xpgroup4_discharge pnode4 discharge pgroup4_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=16 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup4_select pgroup4_sink pgroup4_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=16 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xpgroup4_recharge pnode4 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=16 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * P side, half cell
 XNphalf_in phalf_enable_b halfp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -159,8 +159,8 @@ XPphalf_off1 phalf_off phalf_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0
 XPphalf_off2 phalf_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNphalf_on phalf_on phalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPphalf_on phalf_on phalf_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xphalf_pass vb phalf_on phalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two unit gates
-Xphalf_ground phalf_gate phalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two unit gates
+Xphalf_pass vb phalf_on phalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
+Xphalf_ground phalf_gate phalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
 Xphalf_middle phalf_middle discharge phalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the series node
 Xphalf_stack phalf_stack discharge phalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the stack node, which floats high between firings
 Xphalf_discharge phalf_node discharge phalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a third of the unit switch, for the half node capacitance
@@ -178,10 +178,10 @@ XPngroup0_off1 ngroup0_off ngroup0_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPngroup0_off2 ngroup0_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNngroup0_on ngroup0_on ngroup0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPngroup0_on ngroup0_on ngroup0_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xngroup0_pass vb ngroup0_on ngate0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; scales with the group, so every gate line rises alike
-Xngroup0_ground ngate0 ngroup0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; scales with the group
-Xngroup0_discharge nnode0 discharge ngroup0_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; unit switch
-Xngroup0_select ngroup0_sink ngroup0_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; unit switch
+Xngroup0_pass vb ngroup0_on ngate0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xngroup0_ground ngate0 ngroup0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xngroup0_discharge nnode0 discharge ngroup0_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup0_select ngroup0_sink ngroup0_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
 Xngroup0_recharge nnode0 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * N side, group of 2
@@ -195,11 +195,11 @@ XPngroup1_off1 ngroup1_off ngroup1_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPngroup1_off2 ngroup1_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNngroup1_on ngroup1_on ngroup1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPngroup1_on ngroup1_on ngroup1_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xngroup1_pass vb ngroup1_on ngate1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; scales with the group, so every gate line rises alike
-Xngroup1_ground ngate1 ngroup1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; scales with the group
-Xngroup1_discharge nnode1 discharge ngroup1_sink vssa sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; 2 unit switches
-Xngroup1_select ngroup1_sink ngroup1_enable vssa vssa sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; 2 unit switches
-Xngroup1_recharge nnode1 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xngroup1_pass vb ngroup1_on ngate1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xngroup1_ground ngate1 ngroup1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xngroup1_discharge nnode1 discharge ngroup1_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup1_select ngroup1_sink ngroup1_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup1_recharge nnode1 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * N side, group of 4
 XNngroup2_in ngroup2_enable_b firen2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -212,11 +212,11 @@ XPngroup2_off1 ngroup2_off ngroup2_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPngroup2_off2 ngroup2_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNngroup2_on ngroup2_on ngroup2_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPngroup2_on ngroup2_on ngroup2_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xngroup2_pass vb ngroup2_on ngate2 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; scales with the group, so every gate line rises alike
-Xngroup2_ground ngate2 ngroup2_off vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; scales with the group
-Xngroup2_discharge nnode2 discharge ngroup2_sink vssa sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; 4 unit switches
-Xngroup2_select ngroup2_sink ngroup2_enable vssa vssa sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; 4 unit switches
-Xngroup2_recharge nnode2 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xngroup2_pass vb ngroup2_on ngate2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xngroup2_ground ngate2 ngroup2_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xngroup2_discharge nnode2 discharge ngroup2_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup2_select ngroup2_sink ngroup2_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup2_recharge nnode2 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * N side, group of 8
 XNngroup3_in ngroup3_enable_b firen3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -229,11 +229,11 @@ XPngroup3_off1 ngroup3_off ngroup3_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPngroup3_off2 ngroup3_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNngroup3_on ngroup3_on ngroup3_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPngroup3_on ngroup3_on ngroup3_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xngroup3_pass vb ngroup3_on ngate3 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; scales with the group, so every gate line rises alike
-Xngroup3_ground ngate3 ngroup3_off vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; scales with the group
-Xngroup3_discharge nnode3 discharge ngroup3_sink vssa sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 ; 8 unit switches
-Xngroup3_select ngroup3_sink ngroup3_enable vssa vssa sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 ; 8 unit switches
-Xngroup3_recharge nnode3 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xngroup3_pass vb ngroup3_on ngate3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xngroup3_ground ngate3 ngroup3_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xngroup3_discharge nnode3 discharge ngroup3_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup3_select ngroup3_sink ngroup3_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup3_recharge nnode3 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * N side, group of 16
 XNngroup4_in ngroup4_enable_b firen4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -246,11 +246,11 @@ XPngroup4_off1 ngroup4_off ngroup4_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPngroup4_off2 ngroup4_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNngroup4_on ngroup4_on ngroup4_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPngroup4_on ngroup4_on ngroup4_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xngroup4_pass vb ngroup4_on ngate4 vssa sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.95 as=1.95 pd=14 ps=14 ; scales with the group, so every gate line rises alike
-Xngroup4_ground ngate4 ngroup4_off vssa vssa sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.95 as=1.95 pd=14 ps=14 ; scales with the group
-Xngroup4_discharge nnode4 discharge ngroup4_sink vssa sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9 ; 16 unit switches
-Xngroup4_select ngroup4_sink ngroup4_enable vssa vssa sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9 ; 16 unit switches
-Xngroup4_recharge nnode4 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
+Xngroup4_pass vb ngroup4_on ngate4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell, so every gate line rises alike
+Xngroup4_ground ngate4 ngroup4_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one minimum switch a cell
+Xngroup4_discharge nnode4 discharge ngroup4_sink vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=16 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup4_select ngroup4_sink ngroup4_enable vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=16 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one unit switch a cell
+Xngroup4_recharge nnode4 recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=1 m=16 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * N side, half cell
 XNnhalf_in nhalf_enable_b halfn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
@@ -263,8 +263,8 @@ XPnhalf_off1 nhalf_off nhalf_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0
 XPnhalf_off2 nhalf_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNnhalf_on nhalf_on nhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPnhalf_on nhalf_on nhalf_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xnhalf_pass vb nhalf_on nhalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two unit gates
-Xnhalf_ground nhalf_gate nhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two unit gates
+Xnhalf_pass vb nhalf_on nhalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
+Xnhalf_ground nhalf_gate nhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
 Xnhalf_middle nhalf_middle discharge nhalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the series node
 Xnhalf_stack nhalf_stack discharge nhalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the stack node, which floats high between firings
 Xnhalf_discharge nhalf_node discharge nhalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a third of the unit switch, for the half node capacitance
@@ -284,7 +284,7 @@ XNdummy0_on dummy0_on dummy0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPdummy0_on dummy0_on dummy0_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 Xdummy0_pass vb dummy0_on dummy0_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group pass switch
 Xdummy0_ground dummy0_gate dummy0_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group ground switch
-Xdummy0_cell vssa dummy0_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate area of the group
+Xdummy0_cell vssa dummy0_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the gate of the group's cells
 Cw_dummy0_gate dummy0_gate vssa 1.15f ; estimated wire load, as the group gate line
 
 XNdummy1_off1 dummy1_off pgroup1_enable_b dummy1_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
@@ -295,9 +295,9 @@ XPdummy1_off2 dummy1_off ngroup1_enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPdummy1_off3 dummy1_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNdummy1_on dummy1_on dummy1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPdummy1_on dummy1_on dummy1_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xdummy1_pass vb dummy1_on dummy1_gate vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the group pass switch
-Xdummy1_ground dummy1_gate dummy1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the group ground switch
-Xdummy1_cell vssa dummy1_gate vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate area of the group
+Xdummy1_pass vb dummy1_on dummy1_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group pass switch
+Xdummy1_ground dummy1_gate dummy1_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group ground switch
+Xdummy1_cell vssa dummy1_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the gate of the group's cells
 Cw_dummy1_gate dummy1_gate vssa 1.3f ; estimated wire load, as the group gate line
 
 XNdummy2_off1 dummy2_off pgroup2_enable_b dummy2_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
@@ -308,9 +308,9 @@ XPdummy2_off2 dummy2_off ngroup2_enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPdummy2_off3 dummy2_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNdummy2_on dummy2_on dummy2_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPdummy2_on dummy2_on dummy2_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xdummy2_pass vb dummy2_on dummy2_gate vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; as the group pass switch
-Xdummy2_ground dummy2_gate dummy2_off vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; as the group ground switch
-Xdummy2_cell vssa dummy2_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate area of the group
+Xdummy2_pass vb dummy2_on dummy2_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group pass switch
+Xdummy2_ground dummy2_gate dummy2_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group ground switch
+Xdummy2_cell vssa dummy2_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the gate of the group's cells
 Cw_dummy2_gate dummy2_gate vssa 1.6f ; estimated wire load, as the group gate line
 
 XNdummy3_off1 dummy3_off pgroup3_enable_b dummy3_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
@@ -321,9 +321,9 @@ XPdummy3_off2 dummy3_off ngroup3_enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPdummy3_off3 dummy3_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNdummy3_on dummy3_on dummy3_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPdummy3_on dummy3_on dummy3_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xdummy3_pass vb dummy3_on dummy3_gate vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; as the group pass switch
-Xdummy3_ground dummy3_gate dummy3_off vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; as the group ground switch
-Xdummy3_cell vssa dummy3_gate vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gate area of the group
+Xdummy3_pass vb dummy3_on dummy3_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group pass switch
+Xdummy3_ground dummy3_gate dummy3_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group ground switch
+Xdummy3_cell vssa dummy3_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the gate of the group's cells
 Cw_dummy3_gate dummy3_gate vssa 2.2f ; estimated wire load, as the group gate line
 
 XNdummy4_off1 dummy4_off pgroup4_enable_b dummy4_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
@@ -334,9 +334,9 @@ XPdummy4_off2 dummy4_off ngroup4_enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.
 XPdummy4_off3 dummy4_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNdummy4_on dummy4_on dummy4_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPdummy4_on dummy4_on dummy4_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xdummy4_pass vb dummy4_on dummy4_gate vssa sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.95 as=1.95 pd=14 ps=14 ; as the group pass switch
-Xdummy4_ground dummy4_gate dummy4_off vssa vssa sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.95 as=1.95 pd=14 ps=14 ; as the group ground switch
-Xdummy4_cell vssa dummy4_gate vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; gate area of the group
+Xdummy4_pass vb dummy4_on dummy4_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group pass switch
+Xdummy4_ground dummy4_gate dummy4_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group ground switch
+Xdummy4_cell vssa dummy4_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the gate of the group's cells
 Cw_dummy4_gate dummy4_gate vssa 3.4f ; estimated wire load, as the group gate line
 
 XNdummyhalf_off1 dummyhalf_off phalf_enable_b dummyhalf_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
@@ -347,9 +347,9 @@ XPdummyhalf_off2 dummyhalf_off nhalf_enable_b vdda vdda sky130_fd_pr__pfet_01v8 
 XPdummyhalf_off3 dummyhalf_off gate_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 XNdummyhalf_on dummyhalf_on dummyhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
 XPdummyhalf_on dummyhalf_on dummyhalf_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
-Xdummyhalf_pass vb dummyhalf_on dummyhalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the group pass switch
-Xdummyhalf_ground dummyhalf_gate dummyhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the group ground switch
-Xdummyhalf_cell vssa dummyhalf_gate vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate area of the two stacked units
+Xdummyhalf_pass vb dummyhalf_on dummyhalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group pass switch
+Xdummyhalf_ground dummyhalf_gate dummyhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as the group ground switch
+Xdummyhalf_cell vssa dummyhalf_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the gates of the two stacked units
 Cw_dummyhalf_gate dummyhalf_gate vssa 1.3f ; estimated wire load, as the group gate line
 
 Cw_vb vb vssa 10f ; estimated wire load
