@@ -50,10 +50,24 @@ XPdischarge_gate2 discharge_b late_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=
 XNdischarge_driver discharge discharge_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak and long, slow fall empties the switch channels to ground
 XPdischarge_driver discharge discharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; fast rise into every discharge switch
 Cw_discharge discharge vssa 8f ; estimated wire load
+* window end, about 160 ns after the gates rise
+* The on-time is an RC of res_high_po and MIM, so it scales with R times C. The cell current
+* scales with 1/R through the bias, so the packet follows the MIM corner and not the resistor.
+* The falling clock still ends the window if the timer has not.
+XRtimer ready timer vssa sky130_fd_pr__res_high_po w=0.35 l=560 ; about 525 kOhm, trips near 0.3 RC
+XCtimer timer vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; about 520 fF
+XNtimer_reset timer ready_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; empties XCtimer while the window is closed
+XNtimer_sense expired_b timer vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, limits crowbar current on the slow edge
+XPtimer_sense expired_b timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; long, trips near half the supply
+XNexpired expired expired_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum logic
+XPexpired expired expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
+XNgate_on3 gate_on expired vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives every group and dummy gate
+
 XNgate_on1 gate_on clock_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives every group and dummy gate
 XNgate_on2 gate_on ready_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives every group and dummy gate
 XPgate_on1 gate_on_stack clock_b vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; drives every group and dummy gate
-XPgate_on2 gate_on ready_b gate_on_stack vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; drives every group and dummy gate
+XPgate_on2 gate_on_stack2 ready_b gate_on_stack vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; drives every group and dummy gate
+XPgate_on3 gate_on expired gate_on_stack2 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; drives every group and dummy gate
 Cw_gate_on gate_on vssa 8f ; estimated wire load
 
 * recharge while the clock is low, after the gates are off
