@@ -36,7 +36,7 @@ XCcomp gs_drain vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; dominant pole of the N
 * replica and follower
 XPreplica shift pgate vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a quarter of the core current
 XNshift shift shift replica vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; level shift, same density as Nfollow
-XNreplica replica replica replica_source vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=240 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the cell device, count sets the cell current
+XNreplica replica replica replica_source vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=197 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the cell device, count sets the cell current
 XNfollow vdda shift vb vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 28 times Nshift for 28 times its current, L 2 keeps its gate small so vb settles fast under the clocked load
 XNsink vb ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; seven times Ndiode, 1.75 uA
 XCshift shift vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds the follower gate while the cell gates charge

@@ -54,8 +54,8 @@ Cw_discharge discharge vssa 8f ; estimated wire load
 * The on-time is an RC of res_high_po and MIM, so it scales with R times C. The cell current
 * scales with 1/R through the bias, so the packet follows the MIM corner and not the resistor.
 * The falling clock still ends the window if the timer has not.
-XRtimer ready timer vssa sky130_fd_pr__res_high_po w=0.35 l=560 ; about 525 kOhm, trips near 0.3 RC
-XCtimer timer vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; about 520 fF
+XRtimer ready timer vssa sky130_fd_pr__res_high_po w=0.35 l=990 ; about 930 kOhm, the sense inverter trips after about 0.6 RC
+XCtimer timer vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 295 fF, small to save supply current
 XNtimer_reset timer ready_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; empties XCtimer while the window is closed
 XNtimer_sense expired_b timer vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, limits crowbar current on the slow edge
 XPtimer_sense expired_b timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; long, trips near half the supply
