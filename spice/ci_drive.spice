@@ -175,10 +175,15 @@ XNphalf_on phalf_on phalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 XPphalf_on phalf_on phalf_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 Xphalf_pass vb phalf_on phalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
 Xphalf_ground phalf_gate phalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
-Xphalf_middle phalf_middle discharge phalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the series node
-Xphalf_stack phalf_stack discharge phalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the stack node, which floats high between firings
+Xphalf_middle phalf_middle discharge phalf_middle_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the series node
+Xphalf_stack phalf_stack discharge phalf_stack_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the stack node, which floats high between firings
 Xphalf_discharge phalf_node discharge phalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a third of the unit switch, for the half node capacitance
 Xphalf_select phalf_sink phalf_enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a third of the unit switch, for the half node capacitance
+* Each cleared node has its own select. A shared sink would tie the three nodes together at
+* every discharge pulse while the half cell is idle, and the jump of the stack node couples
+* into the top plate of the next packet.
+Xphalf_middle_select phalf_middle_sink phalf_enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xphalf_stack_select phalf_stack_sink phalf_enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xphalf_recharge phalf_node recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * N side, group of 1
@@ -279,10 +284,15 @@ XNnhalf_on nhalf_on nhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 XPnhalf_on nhalf_on nhalf_off vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum logic
 Xnhalf_pass vb nhalf_on nhalf_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
 Xnhalf_ground nhalf_gate nhalf_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two unit gates
-Xnhalf_middle nhalf_middle discharge nhalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the series node
-Xnhalf_stack nhalf_stack discharge nhalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the stack node, which floats high between firings
+Xnhalf_middle nhalf_middle discharge nhalf_middle_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the series node
+Xnhalf_stack nhalf_stack discharge nhalf_stack_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the stack node, which floats high between firings
 Xnhalf_discharge nhalf_node discharge nhalf_sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a third of the unit switch, for the half node capacitance
 Xnhalf_select nhalf_sink nhalf_enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a third of the unit switch, for the half node capacitance
+* Each cleared node has its own select. A shared sink would tie the three nodes together at
+* every discharge pulse while the half cell is idle, and the jump of the stack node couples
+* into the top plate of the next packet.
+Xnhalf_middle_select nhalf_middle_sink nhalf_enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xnhalf_stack_select nhalf_stack_sink nhalf_enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnhalf_recharge nhalf_node recharge_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; L 0.35 keeps the off-state leakage near 3 pA at ff_hot
 
 * dummy gates
