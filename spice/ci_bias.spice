@@ -24,8 +24,7 @@ XNquiet kick replica vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1
 
 * replica source level
 * The replica source sits on a tap of a Vgs/R divider. Its falling Vgs lowers the cell
-* current as the temperature rises, against the core current that grows with it, so the
-* packet follows the cell's own charge law instead of the core current.
+* current as the temperature rises, against the core current that grows with it.
 XPfeed gs_drain pgate vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a quarter of the core current
 XNgs gs_drain gs_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNcopy vdda gs_drain gs_gate vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copies the Ngs gate voltage onto the divider
