@@ -99,6 +99,7 @@ xdut vinp vinn vref vdda 0 vddd 0 clk rst_n
 + trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + cal_en cal_bit2 cal_bit1 cal_bit0 cal_dir cal_count6 cal_count5 cal_count4 cal_count3 cal_count2 cal_count1 cal_count0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cal_out dansar
+.include spice/ci_dac.spice
 .include spice/dansar.spice
 
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the time steps at

@@ -36,6 +36,7 @@ def deck(header: str, netlist: str, root: Path, vdd: float, vref: float) -> str:
         "DANSAR trim and DC conversion session",
         f".include {header}",
         f".include {netlist}",
+        f".include {root / 'spice' / 'ci_dac.spice'}",
         f".include {root / 'spice' / 'dansar.spice'}",
         '.model dansar_sequencer d_cosim simulation="ivlng" sim_args=["./dansar_cosim.vvp"] delay=1n',
         "",
