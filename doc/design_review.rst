@@ -208,9 +208,15 @@ and by short whole-converter transients at tt.
      - The cell integrates a current for a clock-defined time, so the packet followed the
        bias current and not the LSB charge (0.31 to 0.66 LSB over the corners).
      - medium
-     - See the ci_dac notes for the window timer and bias of this round.
-     - Own rows ``ci_packet_size`` and ``ci_packet_size_n`` at the three corners and the
-       crossed corners; the held-trim check waits for the model.
+     - Open in part. An RC timer of res_high_po and MIM ends the activation window, so the
+       bias resistor drops out of the packet; the replica source is shaped against
+       temperature and a cascode takes out most of the supply. The unit packet is 0.476,
+       0.432 and 0.540 LSB at tt, ss_cold and ff_hot, but it still moves with the MIM
+       corner (0.552 LSB at ss, -20 C with low resistors and capacitors). A loop in
+       ci_bias shows no overshoot to a small step at the three corners.
+     - Own rows ``ci_packet_size`` and ``ci_packet_size_n`` at the three corners, the
+       crossed corners (``doc/crossed_corners.md``), own row ``ci_bias_loop_step``; the
+       held-trim check waits for the model.
    * - LR-4
      - Groups were single wide devices with widths tuned at tt.
      - low

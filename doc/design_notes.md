@@ -220,6 +220,52 @@ back, the second of two bit-9 frames started with 0.48 mV (about 0.3 LSB) left o
 from the frame before (schematic, ss_cold). The stacked, long LSB-side reset switch is slow
 there. Trim frames sample for two cycles again, which costs one cycle a frame.
 
+## ci-cells and their bias (this round)
+
+The groups are now instances of one unit cell (an NMOS of 2/1 um and a 1 um x 1 um MIM node
+capacitor) in the drawn leaf `ci_array`, and the switches, timing and dummy gate loads are in
+the schematic leaf `ci_drive`. The figures below are schematic runs of `signoff sim
+signoff/dansar.toml ci_packet` on the ci branch of this round.
+
+**Dead half cell.** The half cell made of two stacked units gave no packet, because the stack
+node floated high between firings and the upper device never turned on. It is now cleared
+with the half cell's node, and the half cell's stack and series nodes each have their own
+select, because sharing one sink let an idle half cell disturb the next packet.
+
+**Step of about 0.55 count from 15 to 16.** The group switches were single devices of width
+1.26 n, so the groups of 8 and 16 fell in another model bin and gave 7 % less per unit.
+Building every switch from unit fingers brought the step error to 0.02 to 0.07 count. The
+bias mirrors had the same trap (the replica-to-cell ratio moved by 13 % between ss and ff);
+unit widths with m brought it to 2 %.
+
+**Supply and drift of vb.** vb moved 5 mV between 1.62 and 1.98 V (about 7 % of cell current)
+because the mirror's drain followed vdda. A cascode gated from the shift node cut it to
+2.7 mV. A follower of L = 4 let vb drift 2 mV over 15 us after the clock started, which showed
+as 0.12 LSB between the banks; L = 2 again removed it. A discharge switch of L = 0.5 against
+ff_hot leakage nearly doubled the packet at tt by lengthening the overlap of gate rise and
+discharge, and was reverted.
+
+**The packet does not follow the MIM corner (LR-3), four attempts.**
+
+1. Temperature shaping of the replica source, the supply cascode and unit-width mirrors, with
+   the window still ending at the falling clock edge: 0.502 LSB at tt and 0.634 at ff_hot.
+   The resistor and MIM corners dominate.
+2. The same with the replica retuned: stopped before it gave figures.
+3. An RC timer of res_high_po and MIM ending the window, so the bias resistor drops out of
+   the packet (16 um x 16 um timer MIM, replica m = 240): 0.412 at tt and 0.377 at ss_cold.
+4. The timer with a 12 um x 12 um MIM and the replica at m = 197 (kept): 0.476 / 0.478 LSB
+   (P / N) at tt, 0.432 / 0.434 at ss_cold and 0.540 / 0.539 at ff_hot, with a 15-to-16 step
+   within 0.06 count at all three. The absolute charge moves only from 0.254 to 0.284 fC
+   between the high and low resistor and capacitor corners, so the packet in LSB still moves
+   with the MIM corner. The crossed corner ss, -20 C with low resistors and capacitors gives
+   0.552 LSB. A trim taken at tt and 27 C moves by -7 % to +5 % over temperature and -4 % at
+   1.62 V. Following the MIM corner fully needs a clock or vref at ci_bias, whose ports are
+   fixed today.
+
+At the converter's settings (trapezoidal, reltol = 1e-4) the tt packet reads 0.467 / 0.481,
+close to the bench's 0.476 / 0.478 at gear and 1e-5, but the 15-to-16 step reads 1.28 and 0.85
+count there, so the step row keeps the bench's own settings.
+
 ## Layout
 
 **Bridge weight of -1.15 to -1.75 LSB in the first drawing.** Magic extracts about 0.45 fF
