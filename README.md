@@ -11,7 +11,7 @@ comparator.
 ```
  vinp/vinn --> sampler --> CDAC P and N: MSB half | bridge | LSB half + redundant unit
                              |  MSB-side top plates
-                             +<---- ci_dac, P and N banks <---- ci_bias (vb)
+                             +<---- ci_dac: ci_array (P and N banks) + ci_drive <---- ci_bias (vb)
                              |          ^ fire enables
                              v          |
                         comparator --> sequencer (SystemVerilog, d_cosim) --> code[9:0], valid, cal_out
@@ -21,6 +21,18 @@ comparator.
 Full scale is 2 V differential peak-to-peak around a 0.5 V common mode, with a 1.0 V
 reference and a 1.6 MHz clock (16 cycles a conversion). The supply runs from 1.62 V to
 1.98 V and the temperature from -20 C to 85 C.
+
+The ci-cell array, ci_bias and the bridge are drawn by `layout/core.py` and signed off in
+their own configurations (`signoff/ci_array.toml`, `signoff/ci_bias.toml`,
+`signoff/bridge.toml`), and every bench of `signoff/dansar.toml` simulates their extracted
+netlists. The sampler, the CDAC, ci_drive and the comparator are still schematics with
+estimated wire loads.
+
+| Drawn leaf | Area | Picture |
+|---|---|---|
+| ci_array | 45.0 um x 54.5 um | `doc/layout_ci_array.png` |
+| ci_bias | 108.7 um x 148.4 um | `doc/layout_ci_bias.png` |
+| bridge | 6.21 um x 4.42 um | `doc/layout_bridge.png` |
 
 ## Results
 
@@ -59,18 +71,22 @@ The comparator offset is taken before trim: the trim bench prints it as
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make deps demo    # builds the sequencer and converts the mid-scale demo input at tt, printing the codes
+make deps demo    # builds the sequencer and converts three inputs at tt on the schematic, in about 5 to 9 minutes
 make deps test    # unit tests and the sequencer testbench
 ```
 
+The demo prints each input, its code and the ideal code, with every trim count at zero.
 The whole check that CI runs is `bash .ci/run`. It installs what it needs, runs
-`make deps test`, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+`make deps test`, draws the drawn leaves with `make layout`, then runs `signoff run` on
+every configuration in `signoff/` and prints `signoff/pending`. `make -j crossed` runs the
+block benches at the crossed corners of `benches/crossed.toml` outside CI
+(`doc/crossed_corners.md` has its table).
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff
-help`), together with ngspice with d_cosim, Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the pending list.
+help`), together with ngspice with d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its
+Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the pending list.
 
 ## Bench run times
 
@@ -112,10 +128,11 @@ which the ci cells need (see the design notes).
 
 | Folder | Contents |
 |---|---|
-| spice/ | one leaf block a file, and the top level `dansar.spice` |
+| spice/ | one leaf block a file, the ci_dac parent `ci_dac.spice` and the top level `dansar.spice` |
+| layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, and the picture generator |
 | rtl/ | the sequencer, its co-simulation wrapper and its testbench |
 | dansar/ | the trim procedure, the ngspice session driver and the measurements |
 | benches/ | ngspice decks and the trim command bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, crossed corners, pictures of the drawn leaves |
 | tests/ | pytest tests; `tests/cases/` holds inputs written here |
