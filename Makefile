@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl layout test demo signoff crossed clean
+.PHONY: all deps rtl layout test demo signoff crossed dither clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ demo: rtl
 
 signoff: rtl layout
 	signoff run signoff/dansar.toml -j $(JOBS)
+
+# Dithered ripple rows at tt, outside CI
+dither: rtl layout
+	signoff sim benches/dither.toml dither --corner tt
 
 # Block benches at the corners of benches/crossed.toml, outside CI (make -j crossed).
 # One bench runs its corners in turn, because a run empties the bench's folder first.

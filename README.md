@@ -36,35 +36,46 @@ estimated wire loads.
 
 ## Results
 
-These figures are from the schematic (with estimated wire loads), run by `signoff run`
-in CI. No block is drawn yet, so nothing here comes from an extracted layout, and the
-model does not exist yet. The last column gives the bench that made the figure.
+These figures come from this version's CI run (`bash .ci/run` in a fresh clone, `signoff
+run` on every configuration). In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
+array are their extracted layouts, and the sampler, CDAC, ci_drive and comparator are
+schematics with estimated wire loads. The model does not exist yet. The last column gives
+the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | 2 | 2 | 2 | trim |
-| Residual weight error after trim | at most 0.5 LSB | 0.99 (unmet) | 0.76 (unmet) | 0.64 (unmet) | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | 0.56 to 0.86 (unmet) | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | 2, 6, 2, 3 on samples 1 to 4 (unmet) | | | trim |
-| Offset taken before trim | reported | 7.5 half counts | 11.5 | 6.5 | trim |
-| Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
-| Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
-| Analog supply plus reference current | at most 10 uA at tt | 5.6 uA | 4.9 uA | 10.4 uA (not judged) | midscale |
-| Comparator input-referred noise (estimate from .noise) | at most 400 uV | 198 uV | 167 uV | 230 uV | comparator_noise |
-| Bias start-up after the supply ramp | at most 20 us | 3.4 us | 3.3 us | 3.7 us | startup |
-| Unit ci packet, own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.46 | 0.31 (unmet) | 0.66 (unmet) | ci_packet |
-| Bridge weight error, untrimmed | within 1 LSB (own row) | 0.00 | -0.02 | -0.06 | sampler |
-| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.25 (unmet) | sampler |
-| Comparator strobe after the falling clock edge | at least 3 ns (own row) | 4.4 ns | 6.2 ns | 3.4 ns | comparator_check |
+| DC code error after trim, 8 inputs | at most 2 LSB | TRIM_DC | not measured | not measured | trim |
+| Residual weight error after trim | at most 0.5 LSB | TRIM_RES | not measured | not measured | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | MIS_RES | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | MIS_DC | | | trim |
+| Comparator offset taken before trim (offset search) | reported | TRIM_OFF | | | trim |
+| Mean code shift with supply ripple | at most 1 LSB | MS_SHIFT | | | midscale |
+| Rms code spread with supply ripple | at most 0.7 LSB | MS_SPREAD | | | midscale |
+| Dithered mean shift and rms change, two halves | at most 1 and 0.7 LSB (own rows) | DITHER | | | dither |
+| Analog supply plus reference current | at most 10 uA at tt | MS_SUPPLY | | | midscale |
+| Comparator input-referred noise (estimate from .noise) | at most 400 uV | 181 uV | 151 uV | 225 uV | comparator_noise |
+| Comparator offset, 3 sigma of 20 samples | at most 6.3 mV (own row) | OFFSET3 | | | comparator_offset |
+| Plate kick in bit-9 trim frames | at most 0.1 LSB (own row) | KICK | | | kick |
+| Bias start-up after the supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | startup |
+| Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.378 | 0.356 (unmet) | PKT_FF | ci_packet |
+| Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.78 (unmet) | 0.78 (unmet) | STEP_FF | ci_packet |
+| Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
+| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
 
-The model rows (SNDR and SFDR over 20 mismatch seeds) wait for the model. The mid-scale
-input converts to code 513 in every quiet and rippled conversion at all three corners,
-against an ideal code of 512. The specification sets the current limit at tt alone; at
-ff_hot the converter draws 10.4 uA, which is not yet broken down by block.
+The trim bench could not trim at ss_cold, ff_hot and on mismatch samples 1 and 2: there the
+ci bias settles in its zero-current state in the converter session, no cell fires, and the
+offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
+The same may hold in the mid-scale runs, whose supply current at tt (MS_SUPPLY) is below
+the 5.7 uA of a run with the bias alive, so the ripple rows are not yet evidence of firing
+cells. The extracted ci-cell array gives a smaller packet and a step error of 0.78 count
+against 0.04 on the schematic, because its drawn group lines do not scale with the group.
 
-The comparator offset is taken before trim: the trim bench prints it as
-`offset_half_counts`. Unmet rows, and every part that is not built yet, are listed in
-`signoff/pending`.
+The offset taken before trim is the flip of the offset search (cal_bit = 7), printed by
+the trim bench in half counts (`offset_half_counts`) and in input LSB (`offset_lsb`). It
+contains the comparator's own offset and any systematic charge of the trim frame; the codes
+of a conversion carry it in full. Unmet rows, and every part that is not built yet, are
+listed in `signoff/pending`. The block benches at crossed corners are in
+`doc/crossed_corners.md`.
 
 ## Running it
 
