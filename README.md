@@ -48,24 +48,24 @@ the bench that made the figure.
 | Residual weight error after trim | at most 0.5 LSB | TRIM_RES | not measured | not measured | trim |
 | Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | MIS_RES | | | trim |
 | DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | MIS_DC | | | trim |
-| Comparator offset taken before trim (offset search) | reported | TRIM_OFF | | | trim |
-| Mean code shift with supply ripple | at most 1 LSB | MS_SHIFT | | | midscale |
-| Rms code spread with supply ripple | at most 0.7 LSB | MS_SPREAD | | | midscale |
+| Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
+| Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
+| Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
 | Dithered mean shift and rms change, two halves | at most 1 and 0.7 LSB (own rows) | DITHER | | | dither |
-| Analog supply plus reference current | at most 10 uA at tt | MS_SUPPLY | | | midscale |
+| Analog supply plus reference current | at most 10 uA at tt | 4.0 uA | 3.5 uA | 9.0 uA (not judged) | midscale |
 | Comparator input-referred noise (estimate from .noise) | at most 400 uV | 181 uV | 151 uV | 225 uV | comparator_noise |
-| Comparator offset, 3 sigma of 20 samples | at most 6.3 mV (own row) | OFFSET3 | | | comparator_offset |
+| Comparator offset, 3 sigma of 20 samples | at most 6.3 mV (own row) | 4.44 mV | | | comparator_offset |
 | Plate kick in bit-9 trim frames | at most 0.1 LSB (own row) | KICK | | | kick |
 | Bias start-up after the supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | startup |
-| Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.378 | 0.356 (unmet) | PKT_FF | ci_packet |
-| Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.78 (unmet) | 0.78 (unmet) | STEP_FF | ci_packet |
+| Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.378 | 0.356 (unmet) | 0.430 | ci_packet |
+| Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.78 (unmet) | 0.78 (unmet) | 0.66 (unmet) | ci_packet |
 | Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
 
 The trim bench could not trim at ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the
 offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
-The same may hold in the mid-scale runs, whose supply current at tt (MS_SUPPLY) is below
+The same may hold in the mid-scale runs, whose supply current at tt (4.0 uA) is below
 the 5.7 uA of a run with the bias alive, so the ripple rows are not yet evidence of firing
 cells. The extracted ci-cell array gives a smaller packet and a step error of 0.78 count
 against 0.04 on the schematic, because its drawn group lines do not scale with the group.
@@ -101,23 +101,26 @@ the pending list.
 
 ## Bench run times
 
-Wall-clock times of one run each, from a CI run of this version (`bash .ci/run` in a fresh
-clone), with `signoff run -j 8` on 8 cores and every ngspice run on one thread.
+Wall-clock times of one run each, from the CI run of this version (`bash .ci/run` in a fresh
+clone on this project's machine: 8 cores of an Intel Xeon at 2.0 GHz, `signoff run -j 8`,
+every ngspice run on one thread, about eight runs at a time). They are recorded figures, not
+timed tests.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | 30 to 34 minutes | 7 (three corners, four mismatch samples) |
-| midscale | 15 to 17 minutes | 3 |
-| ci_packet | 2.2 to 2.4 minutes | 7 (three corners, four mismatch samples) |
-| comparator_check | 70 s | 3 |
-| sampler | 15 to 18 s | 4 (three corners and fast process at 1.62 V) |
-| comparator_noise | 7 s | 3 |
-| startup | 3 s | 3 |
+| trim | TRIM_TIME at tt and on samples 3 and 4; about 20 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
+| midscale | 51 to 53 minutes | 3 |
+| ci_packet | 24 to 26 minutes | 7 (three corners, four mismatch samples) |
+| sampler | 46 to 55 s | 4 |
+| startup | about 30 s | 3 |
+| comparator_noise | 17 to 26 s | 3 |
 
-The whole `bash .ci/run` took about 47 minutes. Both figures miss the plan's budgets of
-15 minutes a trim run and 30 minutes for CI. Most of the trim time goes into the 77
-trim frames, each five to eight clock cycles of the whole converter at reltol = 1e-4,
-which the ci cells need (see the design notes).
+The trim and mid-scale runs simulate the whole converter: about 175 us and 92 us, at 20 to
+35 s of CPU a simulated microsecond with the extracted core and the machine full. The longest
+run misses the plan's 15 minutes by about four times, and the sum of all runs (about 650
+CPU-minutes) misses its 180 CPU-minutes. The dithered ripple rows run outside CI (`make
+dither`) to keep the whole of CI under its 120 minutes. Every bench's `minutes` is set at
+about three times its time here.
 
 ## Pins
 
