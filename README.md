@@ -44,25 +44,29 @@ the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | TRIM_DC | not measured | not measured | trim |
-| Residual weight error after trim | at most 0.5 LSB | TRIM_RES | not measured | not measured | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | MIS_RES | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | MIS_DC | | | trim |
+| DC code error after trim, 8 inputs | at most 2 LSB | timed out (first 4 codes within 1 LSB) | not measured | not measured | trim |
+| Residual weight error after trim | at most 0.5 LSB | timed out (counts all 0) | not measured | not measured | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; 3, 4 timed out | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; 3, 4 timed out | | | trim |
 | Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
 | Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
 | Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
-| Dithered mean shift and rms change, two halves | at most 1 and 0.7 LSB (own rows) | DITHER | | | dither |
+| Dithered mean shift and rms change, two halves | at most 1 and 0.7 LSB (own rows) | not run in CI (make dither) | | | dither |
 | Analog supply plus reference current | at most 10 uA at tt | 4.0 uA | 3.5 uA | 9.0 uA (not judged) | midscale |
 | Comparator input-referred noise (estimate from .noise) | at most 400 uV | 181 uV | 151 uV | 225 uV | comparator_noise |
 | Comparator offset, 3 sigma of 20 samples | at most 6.3 mV (own row) | 4.44 mV | | | comparator_offset |
-| Plate kick in bit-9 trim frames | at most 0.1 LSB (own row) | KICK | | | kick |
+| Plate kick in bit-9 trim frames | at most 0.1 LSB (own row) | 0.037 | 0.073 | 0.038 | kick (signoff sim of this tree) |
 | Bias start-up after the supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | startup |
 | Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.378 | 0.356 (unmet) | 0.430 | ci_packet |
 | Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.78 (unmet) | 0.78 (unmet) | 0.66 (unmet) | ci_packet |
 | Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
 
-The trim bench could not trim at ss_cold, ff_hot and on mismatch samples 1 and 2: there the
+The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
+while converting their last DC input (the time-out is now 200 minutes). Their searches
+had finished with 43 to 46 frames and every count at 0, and the codes read before the
+time-out (63, 191, 320 and 448 at tt) were within 1 LSB. The trim bench could not trim at
+ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the
 offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
 The same may hold in the mid-scale runs, whose supply current at tt (4.0 uA) is below
@@ -108,7 +112,7 @@ timed tests.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | TRIM_TIME at tt and on samples 3 and 4; about 20 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
+| trim | over 100 minutes at tt and on samples 3 and 4 (the run was still converting when this was written); about 20 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
 | midscale | 51 to 53 minutes | 3 |
 | ci_packet | 24 to 26 minutes | 7 (three corners, four mismatch samples) |
 | sampler | 46 to 55 s | 4 |
