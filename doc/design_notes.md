@@ -301,3 +301,33 @@ failed LVS, which compares the merged length within 1 %. The drawn length now eq
 schematic's, and the extracted core current is about 3 % below the schematic's (2.60, 2.20
 and 3.00 uA against 2.69, 2.27 and 3.11 uA at tt, ss_cold and ff_hot). An odd segment count
 shorted the last segment through its return stripe, so every count is even.
+
+## Open after this round
+
+**The ci bias can start dead in the converter decks.** In the CI run of this round the trim
+bench found its flips at tt, but at ss_cold, ff_hot and the first mismatch sample every offset
+decision came out 0, from cal_count 0 up to 62 half counts, and the search ran into the end of
+cal_count. A frame of the ff_hot session firing 62 half counts on P moved the plates by only
+1.7 mV, against about 25 mV in a batch run of the same netlists. The batch run had no
+`.spiceinit`; with the one that signoff and the session use (`set ngbehavior=hsa`), the same
+deck settles its operating point with vb at 0.02 to 0.04 V instead of 0.236 V, so the
+self-biased core sits in its zero-current state and no cell conducts. The converter decks
+start with the supply already up, and ci_bias's start-up branch only acts on a rising supply,
+so nothing restarts it. Gear integration gave the same 1.7 mV, so the method is not the cause.
+The fix is a start-up that also acts with the supply held up (or a supply ramp at the start of
+every converter deck, as on silicon); it was found too late in the round to run again.
+
+**The extracted ci-cell array breaks the step.** On its extracted layout the array gives a unit
+packet of 0.378, 0.356 and 0.430 LSB at tt, ss_cold and ff_hot and a 15-to-16 step error of
+0.78, 0.78 and 0.66 count (CI run of this round), against 0.476 LSB and 0.04 count on the
+schematic. The drawn node and gate lines of the group of 16 carry 55 fF and 40 fF against the
+2.4 fF and 3.2 fF of the schematic's estimates, and a group's line does not grow with its cell
+count, so the groups no longer weigh 1, 2, 4, 8 and 16. The array's routing must give every
+group line a capacitance in proportion to its cells, or ci_drive must hold the nodes so that
+the line capacitance drops out.
+
+**CI time.** In the CI run of this round the trim runs at tt and on two mismatch samples took
+more than 100 minutes with the machine full and passed their time-out while converting their
+last DC input, and the mid-scale runs took about 52 minutes. The extracted core and the new
+ci_drive, whose switches are unit fingers, made a simulated microsecond about twice as costly
+as the schematic of the first converter.
