@@ -27,7 +27,7 @@ FIRST_WINDOW = 7
 SECOND_WINDOW = 3
 
 # Largest estimated relative residual, in counts, that the joint choice of counts accepts.
-# A centre is known to a quarter count, so the true residual stays within 0.75 count (DR-3).
+# A centre is known to a quarter count, so the true residual can reach one count.
 RELATIVE_BOUND = 0.75
 
 # The joint choice weighs the largest code error against the largest relative residual
