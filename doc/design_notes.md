@@ -331,3 +331,57 @@ more than 100 minutes with the machine full and passed their time-out while conv
 last DC input, and the mid-scale runs took about 52 minutes. The extracted core and the new
 ci_drive, whose switches are unit fingers, made a simulated microsecond about twice as costly
 as the schematic of the first converter.
+
+## Start-up, array parasitics and CI time (the round after)
+
+**The ci bias stays stopped with its supply held up.** A new deck (`benches/startup_held.sp`)
+takes the operating point with every bias node held where a stopped bias leaves it and then
+releases them. ci_bias as drawn stays at zero current at tt, ss_cold and ff_hot (the deck reads
+1000 us), because its only start-up is the capacitive kick of a rising supply; a slow supply
+ramp on silicon would leave it stopped in the same way, and it is the cause of the dead bias in
+the converter decks of the round before. The fix is a static path: two long PMOS (0.42/20 in
+series, gates on ngate) pull a node st up while the core carries no current, Nstart (as weak as
+Nkick) pulls pgate down until the core runs, and Nsense on ngate then holds st within millivolts
+of ground. The running pull-up current is 35 nA at tt, 3 nA at ss_cold and 120 nA at ff_hot
+(schematic). Drawn and extracted in `signoff/ci_bias.toml` (DRC clean, LVS match), the held
+start settles in 4.8, 3.6 and 5.6 us and the ramped start in 3.8, 4.4 and 3.9 us at tt,
+ss_cold and ff_hot, and in the converter deck with the signoff settings the operating point
+finds vb at 0.333, 0.414 and 0.237 V. It is not on main: with a running bias the trim runs at
+ss_cold, ff_hot and on mismatch samples 1 and 2 go on to their DC conversions instead of
+failing after about 20 minutes, which adds about 250 CPU-minutes to a CI run that took
+109 minutes of its 120 on this machine. It waits on the branch `static-startup` of this
+repository (with a row bias_start_held and the ci_packet bench started from the operating
+point) until the CI time allows it.
+
+**The drawn array's lines set its packets.** ci_packet at tt (trapezoidal, reltol 1e-4,
+xmu 0.45, supply held, static start-up) reads a unit packet of 0.468 LSB, a half cell of
+0.262 LSB and a step error of 0.06 count with the schematic array, and 0.381 LSB, -0.045 LSB
+and 0.72 count with the extracted one. Removing from the extracted netlist the 29 coupling
+capacitors between the node, middle and stack lines and the top plates brings the half cell
+back to 0.247 LSB and leaves the unit packet (0.383 LSB) and the step (0.64 count); removing
+the 22 gate-line couplings changes nothing. So the half cell's sign comes from its node lines
+coupling into the plates, and the unit packet and the step come from the lines' capacitance to
+ground: each group's node line carries 3.4 to 6.5 fF a cell (55 fF on the group of 16), more
+than the cell's own MIM. The array needs node lines shielded from the top plates and a line
+capacitance per cell that is the same in every group.
+
+**CI time does not close by solver settings.** A 3 us run of the whole converter (tt,
+extracted ci_bias and array) takes 64 s: three quarters in device evaluation, 4.4 Newton
+iterations a time point and 518 of 1837 time points rejected. itl4 of 20 to 100, vntol 1e-5,
+a d_cosim delay of 100 ps, trtol 7 and xmu 0.45 or 0.4 each changed its time by 5 % or less;
+without xtrtol it took 1.8 times as long. In the ci_packet bench trapezoidal integration at
+reltol 1e-4 with xmu 0.45 gives the packets of gear at 1e-5 within 0.1 % in 56 % of the
+time when the bench starts from the operating point (on the branch below); with the 50 us
+supply ramp of the bench on main it took 17.5 minutes alone on the machine and gave 0.377 LSB
+against 0.378, so main keeps gear; at reltol 1e-3 the packets are wrong with or without damping (unit
+packet 0.006 LSB, or a step error of 0.9 to 5.7 counts). Device counts of the converter deck:
+sampler 88, each CDAC 114, ci_drive 301, drawn array 120, drawn ci_bias 290 (the replica's 197
+unit devices, the follower's 28 and the sink's 7 are separate instances once extracted),
+comparator 42. The budget of the plan cannot be met by the trim bench's frames alone: its
+8 DC conversions are 80 us, about 27 CPU-minutes at 20 s a microsecond, against the
+15 minutes of the longest run, and 13 whole-converter runs (7 trim, 3 midscale, 3 kick) share
+180 CPU-minutes. Closing it needs both a converter deck that costs several times less a
+microsecond (fewer extracted instances in ci_bias and ci_drive first) and less transistor time
+in the trim bench, such as the trim search run on the model in CI, as the specification allows
+for calibration, with the transistors measuring the residuals and the DC codes at the counts it
+finds. That is a change of the plan and needs its own review before it is built.
