@@ -371,7 +371,7 @@ iterations a time point and 518 of 1837 time points rejected. itl4 of 20 to 100,
 a d_cosim delay of 100 ps, trtol 7 and xmu 0.45 or 0.4 each changed its time by 5 % or less;
 without xtrtol it took 1.8 times as long. In the ci_packet bench trapezoidal integration at
 reltol 1e-4 with xmu 0.45 gives the packets of gear at 1e-5 within 0.1 % in 56 % of the
-time when the bench starts from the operating point (on the branch below); with the 50 us
+time when the bench starts from the operating point (on the branch named above); with the 50 us
 supply ramp of the bench on main it took 17.5 minutes alone on the machine and gave 0.377 LSB
 against 0.378, so main keeps gear; at reltol 1e-3 the packets are wrong with or without damping (unit
 packet 0.006 LSB, or a step error of 0.9 to 5.7 counts). Device counts of the converter deck:
