@@ -62,7 +62,11 @@ Rfiren4 firen4_src firen4 1k
 Vhalfn halfn_src 0 pwl(0 0 9253n 0 9254n {vdd} 9562.5n {vdd} 9563.5n 0)
 Rhalfn halfn_src halfn 1k
 
-.option num_threads=1 method=gear reltol=1e-5
+* Trapezoidal at reltol 1e-4 with a little damping (xmu 0.45) reads the same packets as gear at
+* 1e-5 (0.3812 and 0.3807 LSB against 0.3810 and 0.3804 at tt, step error 0.723 against 0.738
+* count) in 56 % of its time; without the damping the floating cell nodes ring and the P and N
+* packets differ by twice as much, and at reltol 1e-3 the packets are lost with or without it.
+.option num_threads=1 reltol=1e-4 xmu=0.45
 .save v(topp) v(topn) v(vb) i(vunit)
 .csparam lsb_volts = {2*vref/1024}
 
