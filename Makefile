@@ -16,9 +16,12 @@ deps:
 rtl:
 	$(MAKE) -C rtl cosim
 
-# Drawn leaves for sign-off, written to build/layout
+# Drawn leaves for sign-off, written to build/layout. ci_bias's unit devices are merged into
+# multiplied instances for the benches (build/extracted/ci_bias_merged.spice).
 layout:
 	$(LAYOUT_PYTHON) layout/core.py
+	signoff extract layout/extract.toml ci_bias
+	$(PYTHON) layout/merge.py build/extracted/ci_bias.spice build/extracted/ci_bias_merged.spice
 
 test: rtl
 	$(MAKE) -C rtl test
