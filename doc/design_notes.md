@@ -346,12 +346,11 @@ of ground. The running pull-up current is 35 nA at tt, 3 nA at ss_cold and 120 n
 (schematic). Drawn and extracted in `signoff/ci_bias.toml` (DRC clean, LVS match), the held
 start settles in 4.8, 3.6 and 5.6 us and the ramped start in 3.8, 4.4 and 3.9 us at tt,
 ss_cold and ff_hot, and in the converter deck with the signoff settings the operating point
-finds vb at 0.333, 0.414 and 0.237 V. It is not on main: with a running bias the trim runs at
-ss_cold, ff_hot and on mismatch samples 1 and 2 go on to their DC conversions instead of
-failing after about 20 minutes, which adds about 250 CPU-minutes to a CI run that took
-109 minutes of its 120 on this machine. It waits on the branch `static-startup` of this
-repository (with a row bias_start_held and the ci_packet bench started from the operating
-point) until the CI time allows it.
+finds vb at 0.333, 0.414 and 0.237 V. With a running bias the trim runs at ss_cold, ff_hot and
+on mismatch samples 1 and 2 go on to their DC conversions instead of failing after about
+20 minutes, which adds about 250 CPU-minutes to a CI run that took 109 minutes of its 120 on
+this machine, so it came in together with the two savings below (merged extracted netlists and
+the ci_packet bench from the operating point).
 
 **The drawn array's lines set its packets.** ci_packet at tt (trapezoidal, reltol 1e-4,
 xmu 0.45, supply held, static start-up) reads a unit packet of 0.468 LSB, a half cell of
@@ -371,10 +370,10 @@ iterations a time point and 518 of 1837 time points rejected. itl4 of 20 to 100,
 a d_cosim delay of 100 ps, trtol 7 and xmu 0.45 or 0.4 each changed its time by 5 % or less;
 without xtrtol it took 1.8 times as long. In the ci_packet bench trapezoidal integration at
 reltol 1e-4 with xmu 0.45 gives the packets of gear at 1e-5 within 0.1 % in 56 % of the
-time when the bench starts from the operating point (on the branch named above); with the 50 us
-supply ramp of the bench on main it took 17.5 minutes alone on the machine and gave 0.377 LSB
-against 0.378, so main keeps gear; at reltol 1e-3 the packets are wrong with or without damping (unit
-packet 0.006 LSB, or a step error of 0.9 to 5.7 counts). Device counts of the converter deck:
+time when the bench starts from the operating point, which it now does (10.5 us simulated
+instead of 57.5 us); with the old 50 us supply ramp it took 17.5 minutes alone on the machine,
+so the saving comes from the shorter run; at reltol 1e-3 the packets are wrong with or without damping (unit
+packet 0.006 LSB, or a step error of 0.9 to 5.7 counts). Device counts of the converter deck before the merge described next:
 sampler 88, each CDAC 114, ci_drive 301, drawn array 120, drawn ci_bias 290 (the replica's 197
 unit devices, the follower's 28 and the sink's 7 are separate instances once extracted),
 comparator 42. The budget of the plan cannot be met by the trim bench's frames alone: its
@@ -385,3 +384,19 @@ microsecond (fewer extracted instances in ci_bias and ci_drive first) and less t
 in the trim bench, such as the trim search run on the model in CI, as the specification allows
 for calibration, with the transistors measuring the residuals and the DC codes at the counts it
 finds. That is a change of the plan and needs its own review before it is built.
+
+**Where the extracted instances come from.** ci_bias's schematic has 25 device lines, and its
+replica, follower and sink (m = 197, 28 and 7) are drawn as unit devices, so Magic's netlist has
+one instance for each. The same holds for the array's groups, whose cells share their drain,
+gate and node nets. signoff accepts a project's own extracted netlist (`extracted = "path"`) if it
+matches the schematic and keeps at least half of Magic's capacitance, so `make layout` now writes one from Magic's (`layout/merge.py`): the parallel unit
+instances of one net triple become one instance, and every wiring capacitor is kept. ci_bias
+goes from 296 transistors to 26 instances and the array from 120 to 16, and both
+configurations still pass their extraction check. A 6 us run of the whole converter took 210 s
+with the merged ci_bias against 273 s without it, with the plate voltages within 0.7 mV, and
+ci_packet at tt read 0.3815 LSB and a step error of 0.746 count with the merged array against
+0.3812 LSB and 0.723 count. The kit's threshold mismatch divides by sqrt(l*w*mult), and an
+instance's `m` does not set `mult`: over 24 seeds four parallel unit devices gave a current
+sigma of 3.8 %, one instance with m=4 gave 8.3 % and one with m=4 mult=4 gave 3.5 %, so the
+merged instances carry both. The layout fault of the array is built with `make draw`, which
+only draws, because the extraction refuses a layout that does not match.
