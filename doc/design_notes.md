@@ -346,11 +346,16 @@ of ground. The running pull-up current is 35 nA at tt, 3 nA at ss_cold and 120 n
 (schematic). Drawn and extracted in `signoff/ci_bias.toml` (DRC clean, LVS match), the held
 start settles in 4.8, 3.6 and 5.6 us and the ramped start in 3.8, 4.4 and 3.9 us at tt,
 ss_cold and ff_hot, and in the converter deck with the signoff settings the operating point
-finds vb at 0.333, 0.414 and 0.237 V. With a running bias the trim runs at ss_cold, ff_hot and
-on mismatch samples 1 and 2 go on to their DC conversions instead of failing after about
-20 minutes, which adds about 250 CPU-minutes to a CI run that took 109 minutes of its 120 on
-this machine, so it came in together with the two savings below (merged extracted netlists and
-the ci_packet bench from the operating point).
+finds vb at 0.333, 0.414 and 0.237 V. It is not on main yet. With a running bias the trim
+runs at ss_cold, ff_hot and on mismatch samples 1 and 2 go on to their DC conversions instead of
+failing after about 20 minutes. A CI run of that version, with the merged netlists below and
+ten sign-off runs at a time so that the seven trim runs and three mid-scale runs started
+together, simulated the converter at 40 s of wall time a microsecond in each trim run (29 us in
+the first 21 minutes at ss_cold), so its trim runs would have taken about 2.4 hours against the
+CI's 120 minutes; with eight runs at a time the three mid-scale runs queue behind the trim runs
+instead. It was stopped, and the start-up path waits on the branch `static-startup` (with the
+row bias_start_held and the ci_packet bench started from the operating point) until the trim
+bench costs less.
 
 **The drawn array's lines set its packets.** ci_packet at tt (trapezoidal, reltol 1e-4,
 xmu 0.45, supply held, static start-up) reads a unit packet of 0.468 LSB, a half cell of
@@ -370,9 +375,9 @@ iterations a time point and 518 of 1837 time points rejected. itl4 of 20 to 100,
 a d_cosim delay of 100 ps, trtol 7 and xmu 0.45 or 0.4 each changed its time by 5 % or less;
 without xtrtol it took 1.8 times as long. In the ci_packet bench trapezoidal integration at
 reltol 1e-4 with xmu 0.45 gives the packets of gear at 1e-5 within 0.1 % in 56 % of the
-time when the bench starts from the operating point, which it now does (10.5 us simulated
-instead of 57.5 us); with the old 50 us supply ramp it took 17.5 minutes alone on the machine,
-so the saving comes from the shorter run; at reltol 1e-3 the packets are wrong with or without damping (unit
+time when the bench starts from the operating point (10.5 us simulated instead of 57.5 us,
+which needs the static start-up, so it is on the same branch); with the 50 us supply ramp of
+main it took 17.5 minutes alone on the machine, so main keeps gear; at reltol 1e-3 the packets are wrong with or without damping (unit
 packet 0.006 LSB, or a step error of 0.9 to 5.7 counts). Device counts of the converter deck before the merge described next:
 sampler 88, each CDAC 114, ci_drive 301, drawn array 120, drawn ci_bias 290 (the replica's 197
 unit devices, the follower's 28 and the sink's 7 are separate instances once extracted),
