@@ -405,3 +405,23 @@ instance's `m` does not set `mult`: over 24 seeds four parallel unit devices gav
 sigma of 3.8 %, one instance with m=4 gave 8.3 % and one with m=4 mult=4 gave 3.5 %, so the
 merged instances carry both. The layout fault of the array is built with `make draw`, which
 only draws, because the extraction refuses a layout that does not match.
+
+**The LSB-side reset leaked because vmax sagged.** In hold the vmax node floats, and its own
+leakage pulled it to 1.906 V under a plate at 1.91 V at ff_hot, so the stacked low-threshold
+switch sat at vsg of about 0 and leaked 0.66 to 0.74 nA. A standard-threshold switch of
+3/0.25 um leaks about 1 pA there, but with its well on vmax its threshold at ss_cold was 1.15 V
+against a vsg of 1.0 V, and it left 11 LSB after one sampling cycle. Its well is therefore
+switched: on vmax in hold (joined on the falling edge of sample, while the switch is still on,
+so the falling gate cannot drag a floating well below vref), and pulled toward vref while
+sampling. A device gated by the plate now holds vmax at vdda in hold, which showed that the
+0.15 um lift device leaked 3.4 nA into the low plate (lengthened to 0.25 um; at 0.35 um it lifted
+too slowly at ss_cold). Widths of 0.42 and 0.6 um fall in narrow-width bins and left 1.1 and
+4.3 LSB. With the new reset the sampler bench (schematic) reads a droop of 0.004, 0.002 and
+0.017 LSB at tt, ss_cold and ff_hot (0.022 at ff_hot and 1.62 V) and a residue after one
+625 ns sampling phase of at most 0.0009 LSB, against 3.8 LSB with the old reset, and every
+sampler row holds at the three corners and the five crossed ones. The cost is 1.5 to 2 fF more
+non-MIM capacitance on the LSB-side node, which moves the untrimmed bridge error by +0.15 to
++0.23 LSB (0.3 LSB of gain error at the outer inputs by DR-10's scaling, not yet run through
+the trim bench). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
+with the one-cycle trim frame on `work/onecycle` it cuts about a seventh of every trim run, and
+both wait for the next CI run.
