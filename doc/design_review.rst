@@ -228,9 +228,9 @@ and by short whole-converter transients at tt.
      - A trim run simulated about 340 us and CI could not finish on a slower machine.
      - high
      - Trim frames run back to back with the decision edge starting the next frame; the
-       searches start in windows; the mid-scale run converts its quiet input once; the
-       benches simulate ci_bias and the array from extracted netlists whose parallel unit
-       devices are merged, a third fewer device evaluations. The budgets are still missed
+       searches start in windows; the mid-scale run converts its quiet input once. Extracted
+       netlists with merged unit devices (a third fewer device evaluations) wait on the
+       branch static-startup with the start-up path they need. The budgets are still missed
        on this machine (see the README's run times): the eight DC conversions of a trim run
        alone cost more than the 15-minute run, so the bench needs a cheaper converter deck
        and less transistor time, which is open (design notes, "CI time does not close by

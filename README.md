@@ -25,10 +25,7 @@ reference and a 1.6 MHz clock (16 cycles a conversion). The supply runs from 1.6
 The ci-cell array, ci_bias and the bridge are drawn by `layout/core.py` and signed off in
 their own configurations (`signoff/ci_array.toml`, `signoff/ci_bias.toml`,
 `signoff/bridge.toml`), and every bench of `signoff/dansar.toml` simulates their extracted
-netlists. For ci_bias and the array, `make layout` merges the parallel unit devices of
-Magic's netlist into multiplied instances (`layout/merge.py`, every wiring capacitor kept),
-which cuts the converter's device evaluations by about a third; signoff checks the merged
-netlists against the schematics. The sampler, the CDAC, ci_drive and the comparator are still schematics with
+netlists. The sampler, the CDAC, ci_drive and the comparator are still schematics with
 estimated wire loads.
 
 | Drawn leaf | Area | Picture |
@@ -150,7 +147,7 @@ about three times its time here.
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, the ci_dac parent `ci_dac.spice` and the top level `dansar.spice` |
-| layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, the netlist merge and the picture generator |
+| layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, and the picture generator |
 | rtl/ | the sequencer, its co-simulation wrapper and its testbench |
 | dansar/ | the trim procedure, the ngspice session driver and the measurements |
 | benches/ | ngspice decks and the trim command bench |

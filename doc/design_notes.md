@@ -394,8 +394,9 @@ finds. That is a change of the plan and needs its own review before it is built.
 replica, follower and sink (m = 197, 28 and 7) are drawn as unit devices, so Magic's netlist has
 one instance for each. The same holds for the array's groups, whose cells share their drain,
 gate and node nets. signoff accepts a project's own extracted netlist (`extracted = "path"`) if it
-matches the schematic and keeps at least half of Magic's capacitance, so `make layout` now writes one from Magic's (`layout/merge.py`): the parallel unit
-instances of one net triple become one instance, and every wiring capacitor is kept. ci_bias
+matches the schematic and keeps at least half of Magic's capacitance, so on the branch `static-startup` `make layout` writes one from Magic's (`layout/merge.py`):
+the parallel unit instances of one net triple become one instance, and every wiring capacitor
+is kept. ci_bias
 goes from 290 transistors to 21 instances and the array from 120 to 16, and both
 configurations still pass their extraction check. A 6 us run of the whole converter took 210 s
 with the merged ci_bias against 273 s without it, with the plate voltages within 0.7 mV, and
@@ -404,7 +405,11 @@ ci_packet at tt read 0.3815 LSB and a step error of 0.746 count with the merged 
 instance's `m` does not set `mult`: over 24 seeds four parallel unit devices gave a current
 sigma of 3.8 %, one instance with m=4 gave 8.3 % and one with m=4 mult=4 gave 3.5 %, so the
 merged instances carry both. The layout fault of the array is built with `make draw`, which
-only draws, because the extraction refuses a layout that does not match.
+only draws, because the extraction refuses a layout that does not match. On main without the
+static start-up, the merged netlists moved the converter deck's operating point at tt and on
+mismatch sample 4 to the stopped bias too (in a CI run of main with only this change, the tt
+trim failed in its offset search like the others), so the merge waits with the start-up path
+on that branch.
 
 **The LSB-side reset leaked because vmax sagged.** In hold the vmax node floats, and its own
 leakage pulled it to 1.906 V under a plate at 1.91 V at ff_hot, so the stacked low-threshold
