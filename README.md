@@ -36,15 +36,16 @@ estimated wire loads.
 
 ## Results
 
-These figures come from this version's CI run (`bash .ci/run` in a fresh clone, `signoff
-run` on every configuration). In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
+These figures come from the CI run of these circuits and benches in the round before
+(`bash .ci/run` in a fresh clone, `signoff run` on every configuration), and from the landing
+CI run that followed it, which printed only the rows it failed. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
 array are their extracted layouts, and the sampler, CDAC, ci_drive and comparator are
 schematics with estimated wire loads. The model does not exist yet. The last column gives
 the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | timed out (first 4 codes within 1 LSB) | not measured | not measured | trim |
+| DC code error after trim, 8 inputs | at most 2 LSB | met in the landing run (figure not kept) | not measured | not measured | trim |
 | Residual weight error after trim | at most 0.5 LSB | timed out (counts all 0) | not measured | not measured | trim |
 | Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; 3, 4 timed out | | | trim |
 | DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; 3, 4 timed out | | | trim |
@@ -59,11 +60,13 @@ the bench that made the figure.
 | Bias start-up after the supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | startup |
 | Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.378 | 0.356 (unmet) | 0.430 | ci_packet |
 | Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.78 (unmet) | 0.78 (unmet) | 0.66 (unmet) | ci_packet |
+| P and N packets of 15 counts apart, 4 mismatch samples at tt | at most 0.1 LSB (own row) | 0.010 to 0.170 (sample 4 unmet, landing run) | | | ci_packet |
 | Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
 
 The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
-while converting their last DC input (the time-out is now 200 minutes). Their searches
+while converting their last DC input (the time-out is now 200 minutes); in the landing run
+the tt run finished and met the DC code error at tt. Their searches
 had finished with 43 to 46 frames and every count at 0, and the codes read before the
 time-out (63, 191, 320 and 448 at tt) were within 1 LSB. The trim bench could not trim at
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
