@@ -72,6 +72,10 @@ time-out (63, 191, 320 and 448 at tt) were within 1 LSB. The trim bench could no
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the
 offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
+A static start-up path that starts ci_bias with its supply held up is drawn and passes its
+configuration on the branch `static-startup`; with it every trim run goes on to its DC
+conversions, and the CI run then outgrows its 120 minutes, so it waits for a cheaper trim
+bench (`doc/design_notes.md`, "Start-up, array parasitics and CI time").
 The same may hold in the mid-scale runs, whose supply current at tt (4.0 uA) is below
 the 5.7 uA of a run with the bias alive, so the ripple rows are not yet evidence of firing
 cells. The extracted ci-cell array gives a smaller packet and a step error of 0.78 count
