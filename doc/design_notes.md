@@ -332,7 +332,7 @@ last DC input, and the mid-scale runs took about 52 minutes. The extracted core 
 ci_drive, whose switches are unit fingers, made a simulated microsecond about twice as costly
 as the schematic of the first converter.
 
-## Start-up, array parasitics and CI time (the round after)
+## Start-up, array parasitics and CI time
 
 **The ci bias stays stopped with its supply held up.** A new deck (`benches/startup_held.sp`)
 takes the operating point with every bias node held where a stopped bias leaves it and then
