@@ -364,10 +364,29 @@ and 0.72 count with the extracted one. Removing from the extracted netlist the 2
 capacitors between the node, middle and stack lines and the top plates brings the half cell
 back to 0.247 LSB and leaves the unit packet (0.383 LSB) and the step (0.64 count); removing
 the 22 gate-line couplings changes nothing. So the half cell's sign comes from its node lines
-coupling into the plates, and the unit packet and the step come from the lines' capacitance to
-ground: each group's node line carries 3.4 to 6.5 fF a cell (55 fF on the group of 16), more
-than the cell's own MIM. The array needs node lines shielded from the top plates and a line
-capacitance per cell that is the same in every group.
+coupling into the plates. Deleting further groups showed that at tt the unit packet and the
+step come from the gate lines, mostly their 91 fF of coupling into the node lines (without it
+0.431 LSB and 0.174 count): vb drops from 334 to about 308 mV when the gates rise and recovers
+over about 150 ns, and the floating nodes follow the gates meanwhile. At ff_hot the step
+follows the node capacitance per cell instead (the group of 16 carried 0.9 fF a cell less than
+the others). The plate tracks also coupled 13.5 fF to each other, which the bench's calibration,
+charging both plates at once, cannot see, so every packet read about 3.5 % low.
+
+**The array redrawn (branch `work/array`).** Grounded met2 tracks now run between the two
+plate tracks, between plates and gate lines and between gate and node lines, each bank keeps a
+fixed track order (the first shielded version let P and N lines take different tracks in the
+small-group rows, and the nominal P-N gap rose to 0.10 LSB), the groups of 16 and 8 sit in the
+outer rows and the small groups near the buses (after shielding alone groups 0 to 2 still
+carried 1.6 times the line capacitance a cell of the group of 16), and the group-of-16 tracks
+run 14 um past their last cell. Gate-to-node coupling falls from 91 to 28 fF and the plates'
+mutual coupling from 13.7 to 1.2 fF. With ci_bias's static start-up, ci_packet (extracted
+array) reads a unit packet of 0.422, 0.393 and 0.461 LSB, a half cell of 0.45 to 0.57 of a unit
+and a step error of 0.063, 0.056 and 0.339 count at tt, ss_cold and ff_hot, and
+`signoff/ci_array.toml` passes with its planted fault caught (52.6 um x 62.9 um). Still missed:
+the step at ff_hot (three attempts: 0.66, 0.47 and 0.34 count; a 14 fF pad on the group-of-16
+node line alone reached 0.015 in a netlist experiment, while the lengthened tracks also load
+the gate line) and ci_bank_match on mismatch sample 2 (0.219 LSB; 0.217 before the last change,
+so it is the unit cell's device mismatch, which needs a larger cell).
 
 **CI time does not close by solver settings.** A 3 us run of the whole converter (tt,
 extracted ci_bias and array) takes 64 s: three quarters in device evaluation, 4.4 Newton
