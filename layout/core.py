@@ -20,6 +20,7 @@ CELL_PITCH = 3.0          # unit cell width, P and N alternate
 ROW_HEIGHT = 4.2          # a row of up to seven tracks
 TRACK_PITCH = 0.4
 BUS_PITCH = 0.4
+ARRAY_BUS_PITCH = 0.6     # wider than the bias buses, for less coupling between group lines
 
 # The P bank, bottom row first: groups 0 to 4, the half cell's lower and upper unit (L, U)
 # and dummies (D). Every group but group 0 is point-symmetric about the bank centre. The N
@@ -303,24 +304,41 @@ def cell_nets(kind, bank):
     return {"source": node, "gate": gate, "drain": stack, "plate": middle}, "vssa"
 
 
-def track_heights(count):
-    heights = [0.25, 0.65]
-    while len(heights) < count:
-        heights.append(2.0 + TRACK_PITCH * (len(heights) - 2))
-    return heights
+def track_heights(nets):
+    """Heights of a row's tracks, and of the grounded tracks between them: the top plates, a
+    shield, the gate lines below the gate contacts, a shield, then the node lines."""
+    heights = dict(zip(nets[:2], (0.25, 0.65)))
+    shields = [1.0]
+    level = 2.0
+    gates = [net for net in nets[2:] if "gate" in net]
+    for net in gates:
+        heights[net] = level
+        level += TRACK_PITCH
+    if gates:
+        shields.append(level)
+        level += TRACK_PITCH
+    for net in nets[2 + len(gates):]:
+        heights[net] = level
+        level += TRACK_PITCH
+    return heights, shields
 
 
 def row_nets(kinds, first="p"):
-    """Track order of a row: the top plates low, then one bank's lines before the other's, the
-    half cell's middle nodes next to its capacitors."""
-    nets = []
-    for bank, kind in sorted(kinds, key=lambda pair: pair[0] != first):
+    """Track order of a row: the top plates, the gate lines, then the node lines with the half
+    cell's middle nodes first, one bank's lines before the other's in each part."""
+    nets = set()
+    for bank, kind in kinds:
         if kind != "D":
-            nets += [net for net in dict.fromkeys(cell_nets(kind, bank)[0].values()) if net not in nets]
-    tops = [net for net in nets if net.startswith("top")]
-    middles = [net for net in nets if net.endswith("middle")]
-    others = [net for net in nets if net not in tops + middles]
-    return tops + others[:2] + middles + others[2:]
+            nets |= set(cell_nets(kind, bank)[0].values())
+
+    # A fixed order inside each bank, so that an N line takes the track of its P line in the
+    # row that holds the same cells turned by half a turn.
+    order = ["top", "gate0", "gate1", "gate2", "gate3", "gate4", "half_gate", "half_middle",
+             "node0", "node1", "node2", "node3", "node4", "half_node", "half_stack"]
+    def key(net):
+        return (order.index(net[1:]) if net[0] != "t" else 0, net[0] != first and net[-1] != first)
+    ranked = sorted(nets, key=lambda net: (key(net)[0] > 0, "gate" not in net, key(net)[1], key(net)[0]))
+    return ranked
 
 
 def unit_cell(d, x, y, height, kind, nets, tracks):
@@ -355,6 +373,10 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
         "drain": mcon_stripe(d, device["drain"], low, y + 1.75),
         "plate": (pad_x - 0.13, pad_y - 0.13, pad_x + 0.13, pad_y + 0.13),
     }
+
+    # Grounded met1 over the drain's li keeps the tracks that cross a top-plate drain off it.
+    if nets["drain"].startswith("top"):
+        d.box("met1", device["drain"] - 0.13, y + 1.96, x + 2.265, y + 3.0)
     mcon(d, device["gate"], device["gate_y"])
     stripes["gate"] = (device["gate"] - 0.13, device["gate_y"] - 0.145, device["gate"] + 0.13, device["gate_y"] + 0.145)
     ends = []
@@ -374,16 +396,21 @@ def ci_array(layout):
     width = columns * CELL_PITCH
     strips = db.Region()
     gaps = db.Region()
-    left_ports = ["topp"] + [f"p{name}{group}" for name in ("gate", "node") for group in range(5)]
-    left_ports += ["phalf_gate", "phalf_node", "phalf_middle", "phalf_stack"]
-    right_ports = ["topn"] + ["n" + name[1:] for name in left_ports[1:]]
-
-    # a grounded bus between each top plate's bus and the group lines
-    bus_x = {name: -0.6 - BUS_PITCH * (index + (index > 0)) for index, name in enumerate(left_ports)}
-    bus_x.update({name: width + 0.6 + BUS_PITCH * (index + (index > 0)) for index, name in enumerate(right_ports)})
-    shields = (-0.6 - BUS_PITCH, width + 0.6 + BUS_PITCH)
-    vssa_left = -0.6 - BUS_PITCH * (len(left_ports) + 1)
-    vssa_right = width + 0.6 + BUS_PITCH * (len(right_ports) + 1)
+    # Buses from the array outwards: top plate, vssa, gate lines, vssa, node lines (None).
+    gate_ports = [f"pgate{group}" for group in range(5)] + ["phalf_gate"]
+    node_ports = [f"pnode{group}" for group in range(5)] + ["phalf_node", "phalf_middle", "phalf_stack"]
+    left_ports = ["topp", None] + gate_ports + [None] + node_ports
+    right_ports = ["topn"] + [name and "n" + name[1:] for name in left_ports[1:]]
+    bus_x, shields = {}, []
+    for index, (left, right) in enumerate(zip(left_ports, right_ports)):
+        offset = 0.6 + ARRAY_BUS_PITCH * index
+        if left is None:
+            shields += [-offset, width + offset]
+        else:
+            bus_x[left], bus_x[right] = -offset, width + offset
+    shields = tuple(shields)
+    vssa_left = -0.6 - ARRAY_BUS_PITCH * len(left_ports)
+    vssa_right = width + 0.6 + ARRAY_BUS_PITCH * len(right_ports)
 
     def um(box):
         return db.DBox(*box).to_itype(layout.dbu)
@@ -391,17 +418,26 @@ def ci_array(layout):
     # rows, a dummy row below and above
     plan = [["D"] * len(BANK_PLAN[0])] + BANK_PLAN + [["D"] * len(BANK_PLAN[0])]
     y = 0.0
+    shield_heights = []
     # N cells are drawn mirrored, and the lower half of the rows routes P lines first while
     # the upper half routes N lines first, so that both banks see the same wiring.
     for row, bank_row in enumerate(plan):
         n_row = plan[len(plan) - 1 - row][::-1]
         kinds = [pair for p_kind, n_kind in zip(bank_row, n_row) for pair in (("p", p_kind), ("n", n_kind))]
         nets = row_nets(kinds, "p" if row < len(plan) / 2 else "n")
-        heights = track_heights(len(nets))
+        heights, shield_levels = track_heights(nets)
         # A row's last track keeps 0.9 um from the top-plate track of the row above.
-        height = max(ROW_HEIGHT, snap(heights[-1] + 0.65)) if nets else ROW_HEIGHT
-        tracks = {net: y + level for net, level in zip(nets, heights)}
+        height = max(ROW_HEIGHT, snap(max(heights.values()) + 0.65)) if nets else ROW_HEIGHT
+        tracks = {net: y + level for net, level in heights.items()}
         ptap(d, 0.1, width - 0.1, y + 0.095)
+
+        # Grounded met2 tracks keep the node lines off the top plates and the gate lines.
+        levels = ([y - 0.25] if row > 0 else []) + ([y + level for level in shield_levels] if nets else [])
+        shield_heights += levels
+        for level in levels:
+            d.box("met2", vssa_left - 0.16, level - 0.07, vssa_right + 0.16, level + 0.07)
+            for x_bus in (vssa_left, vssa_right) + shields:
+                via1(d, x_bus, level)
         d.box("nsdm", 0.175, y + 0.725, width - 0.175, y + 0.975 + CELL_W)
         d.box("li", vssa_left - 0.13, y + 0.215, vssa_right + 0.13, y + 0.385)
         for x_bus in (vssa_left, vssa_right) + shields:
@@ -454,7 +490,9 @@ def ci_array(layout):
         d.label("met1", "vssa", x_bus, y - 0.3)
     for x_bus in (vssa_left, vssa_right):
         strips.insert(um((x_bus - 0.5, 0, x_bus + 0.5, y)))
-        for level in (y / 4, y / 2, 3 * y / 4):
+        # on shield tracks, whose via1 is already there
+        for part in (y / 4, y / 2, 3 * y / 4):
+            level = min(shield_heights, key=lambda height: abs(height - part))
             via1(d, x_bus, level)
             via2(d, x_bus, level)
     d.region("met3", strips - gaps)
