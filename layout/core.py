@@ -17,8 +17,9 @@ CELL_W = 2.0              # injection NMOS
 CELL_L = 1.0
 CELL_CAP = 1.0            # node MIM side
 CELL_PITCH = 3.0          # unit cell width, P and N alternate
-ROW_HEIGHT = 4.2          # a row of up to seven tracks
+ROW_HEIGHT = 4.2
 TRACK_PITCH = 0.4
+GATE_PITCH = 0.7          # gate lines apart, for less load on vb
 BUS_PITCH = 0.4
 ARRAY_BUS_PITCH = 0.6     # wider than the bias buses, for less coupling between group lines
 
@@ -26,17 +27,20 @@ ARRAY_BUS_PITCH = 0.6     # wider than the bias buses, for less coupling between
 # and dummies (D). Every group but group 0 is point-symmetric about the bank centre. The N
 # bank is this plan turned by half a turn, so that each N cell sits where its P cell would
 # after the array is mirrored left to right and top to bottom.
+# The P lines leave on the left. The largest groups take the outer rows, where their long
+# buses are shared by the most cells, and the small groups sit near the left end of their
+# rows, so that every group's gate and node lines carry about the same capacitance a cell.
 BANK_PLAN = [
+    ["g4", "g4", "g4", "g4"],
+    ["g4", "g4", "g4", "g4"],
     ["g3", "g3", "g3", "g3"],
-    ["g4", "g4", "g4", "g4"],
-    ["g4", "g4", "g4", "g4"],
-    ["g2", "D", "D", "g2"],
-    ["D", "g1", "g0", "D"],
+    ["g2", "g2", "D", "D"],
+    ["g0", "g1", "D", "D"],
     ["L", "U", "g1", "D"],
-    ["g2", "D", "D", "g2"],
-    ["g4", "g4", "g4", "g4"],
-    ["g4", "g4", "g4", "g4"],
+    ["D", "D", "g2", "g2"],
     ["g3", "g3", "g3", "g3"],
+    ["g4", "g4", "g4", "g4"],
+    ["g4", "g4", "g4", "g4"],
 ]
 
 # ci_bias devices: drain, gate, source, finger width and length, and fingers (the
@@ -305,15 +309,15 @@ def cell_nets(kind, bank):
 
 
 def track_heights(nets):
-    """Heights of a row's tracks, and of the grounded tracks between them: the top plates, a
-    shield, the gate lines below the gate contacts, a shield, then the node lines."""
-    heights = dict(zip(nets[:2], (0.25, 0.65)))
-    shields = [1.0]
+    """Heights of a row's tracks, and of the grounded tracks between them: the two top plates
+    on either side of a shield, a shield, the gate lines, a shield, then the node lines."""
+    heights = dict(zip(nets[:2], (0.1, 0.8)))
+    shields = [0.45, 1.2]
     level = 2.0
     gates = [net for net in nets[2:] if "gate" in net]
     for net in gates:
         heights[net] = level
-        level += TRACK_PITCH
+        level += GATE_PITCH
     if gates:
         shields.append(level)
         level += TRACK_PITCH
@@ -346,7 +350,7 @@ def unit_cell(d, x, y, height, kind, nets, tracks):
     device = mos(d, "nfet", x + 0.3, y + 0.85, CELL_W, CELL_L, implant=False)
     cap_x, cap_y = x + 0.8, y + height - 0.2 - CELL_CAP
     plate = cap_mim_m3_1(d, cap_x, cap_y, CELL_CAP, CELL_CAP, 0.4)
-    pad_x, pad_y = x + 2.535, y + 1.4
+    pad_x, pad_y = x + 2.535, y + 1.6
 
     # A grounded stripe between the drain and the node pad keeps the node's swing off the top plate.
     mcon(d, x + 2.135, y + 0.3)
@@ -432,7 +436,7 @@ def ci_array(layout):
         ptap(d, 0.1, width - 0.1, y + 0.095)
 
         # Grounded met2 tracks keep the node lines off the top plates and the gate lines.
-        levels = ([y - 0.25] if row > 0 else []) + ([y + level for level in shield_levels] if nets else [])
+        levels = ([y - 0.3] if row > 0 else []) + ([y + level for level in shield_levels] if nets else [])
         shield_heights += levels
         for level in levels:
             d.box("met2", vssa_left - 0.16, level - 0.07, vssa_right + 0.16, level + 0.07)
