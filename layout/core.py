@@ -22,6 +22,10 @@ TRACK_PITCH = 0.4
 GATE_PITCH = 0.7          # gate lines apart, for less load on vb
 BUS_PITCH = 0.4
 ARRAY_BUS_PITCH = 0.6     # wider than the bias buses, for less coupling between group lines
+# The group of 16 shares its buses among the most cells, so its lines run on past its last
+# cell until they carry as much capacitance a cell as the smaller groups' lines do. At ff_hot
+# 0.9 fF a cell less on its node line gave a 15-to-16 step of 1.47 count.
+LINE_EXTENSION = 14.0
 
 # The P bank, bottom row first: groups 0 to 4, the half cell's lower and upper unit (L, U)
 # and dummies (D). Every group but group 0 is point-symmetric about the bank centre. The N
@@ -476,10 +480,11 @@ def ci_array(layout):
         # tracks out to the buses, P nets left and N nets right
         for net, level in tracks.items():
             xs = [x_end for name, x_end in ends if name == net]
+            extra = LINE_EXTENSION if net[1:] in ("gate4", "node4") else 0.0
             if net in bus_x and bus_x[net] < 0:
-                d.box("met2", bus_x[net] - 0.16, level - 0.07, max(xs) + 0.16, level + 0.07)
+                d.box("met2", bus_x[net] - 0.16, level - 0.07, max(xs) + 0.16 + extra, level + 0.07)
             else:
-                d.box("met2", min(xs) - 0.16, level - 0.07, bus_x[net] + 0.16, level + 0.07)
+                d.box("met2", min(xs) - 0.16 - extra, level - 0.07, bus_x[net] + 0.16, level + 0.07)
             via1(d, bus_x[net], level)
             d.bus_tap(net, level)
         y += height
