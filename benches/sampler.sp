@@ -1,4 +1,4 @@
-DANSAR sampler and array: release timing, reset, bridge weight and LSB-side leakage
+DANSAR sampler and array: release timing, reset, bridge weight, LSB-side leakage and one-cycle reset
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -14,11 +14,15 @@ rinp vinps vinp 1k
 rinn vinns vinn 1k
 
 * control, 1 ns edges through 1 kOhm
-vsample samples 0 pwl(0 {vdd} 1.25u {vdd} 1.251u 0)
+* After the leakage window bit 0 of both sides toggles (8.71 us to 8.86 us), which gives the
+* LSB-side plate step of one LSB. Bit 9 then flips and moves the MSB-side plates about
+* 0.5 V off vref, and a trim-like sampling phase of one clock cycle follows (8.95 us to
+* 9.575 us, track low, DAC held), so every top plate is reset from far off vref.
+vsample samples 0 pwl(0 {vdd} 1.25u {vdd} 1.251u 0 8.95u 0 8.951u {vdd} 9.575u {vdd} 9.576u 0)
 rsample samples sample 1k
 vtrack tracks 0 pwl(0 {vdd} 1.25u {vdd} 1.251u 0)
 rtrack tracks track 1k
-vdp10 dp10s 0 pwl(0 {vdd} 2.5e-06 {vdd} 2.501e-06 {0} 3.125e-06 {0} 3.126e-06 {vdd})
+vdp10 dp10s 0 pwl(0 {vdd} 2.5e-06 {vdd} 2.501e-06 {0} 3.125e-06 {0} 3.126e-06 {vdd} 8.86u {vdd} 8.861u {0})
 rdp10 dp10s dp10 1k
 vdp9 dp9s 0 pwl(0 {vdd})
 rdp9 dp9s dp9 1k
@@ -36,11 +40,11 @@ vdp3 dp3s 0 pwl(0 {vdd} 1.875e-06 {vdd} 1.876e-06 {0})
 rdp3 dp3s dp3 1k
 vdp2 dp2s 0 pwl(0 {vdd} 1.875e-06 {vdd} 1.876e-06 {0})
 rdp2 dp2s dp2 1k
-vdp1 dp1s 0 pwl(0 {vdd} 1.875e-06 {vdd} 1.876e-06 {0})
+vdp1 dp1s 0 pwl(0 {vdd} 1.875e-06 {vdd} 1.876e-06 {0} 8.71u {0} 8.711u {vdd} 8.86u {vdd} 8.861u {0})
 rdp1 dp1s dp1 1k
 vdp0 dp0s 0 pwl(0 {vdd} 1.875e-06 {vdd} 1.876e-06 {0})
 rdp0 dp0s dp0 1k
-vdn10 dn10s 0 pwl(0 {0} 2.5e-06 {0} 2.501e-06 {vdd} 3.125e-06 {vdd} 3.126e-06 {0})
+vdn10 dn10s 0 pwl(0 {0} 2.5e-06 {0} 2.501e-06 {vdd} 3.125e-06 {vdd} 3.126e-06 {0} 8.86u {0} 8.861u {vdd})
 rdn10 dn10s dn10 1k
 vdn9 dn9s 0 pwl(0 {0})
 rdn9 dn9s dn9 1k
@@ -58,7 +62,7 @@ vdn3 dn3s 0 pwl(0 {0} 1.875e-06 {0} 1.876e-06 {vdd})
 rdn3 dn3s dn3 1k
 vdn2 dn2s 0 pwl(0 {0} 1.875e-06 {0} 1.876e-06 {vdd})
 rdn2 dn2s dn2 1k
-vdn1 dn1s 0 pwl(0 {0} 1.875e-06 {0} 1.876e-06 {vdd})
+vdn1 dn1s 0 pwl(0 {0} 1.875e-06 {0} 1.876e-06 {vdd} 8.71u {vdd} 8.711u {0} 8.86u {0} 8.861u {vdd})
 rdn1 dn1s dn1 1k
 vdn0 dn0s 0 pwl(0 {0} 1.875e-06 {0} 1.876e-06 {vdd})
 rdn0 dn0s dn0 1k
@@ -79,7 +83,7 @@ ccmpn topmn 0 10f
 
 .csparam vhalf = {vdd/2}
 .csparam lsbv = {2*vref/1024}
-.tran 1n 8.8u
+.tran 1n 9.6u
 .save v(topmp) v(topmn) v(toplp) v(topln) v(vref) v(xs.topg) v(xcp.pu10) v(released)
 
 .control
@@ -107,11 +111,30 @@ let release_gap_ns = (t_drv - t_off)*1e9
 let bridge_error_lsb = (v_s1 - v_s0)/step
 let lsb_leak_lsb = abs(v_end - v_960)/step
 let reset_error_mv = 1e3*max(max(abs(e_mp), abs(e_mn)), max(abs(e_lp), abs(e_ln)))
+let dl = v(toplp) - v(topln)
+meas tran vl_0 find dl at=8.705u
+meas tran vl_1 find dl at=8.85u
+meas tran vlp_start find v(toplp) at=8.94u
+meas tran vln_start find v(topln) at=8.94u
+meas tran r_lp find dlp at=9.575u
+meas tran r_ln find dln at=9.575u
+meas tran r_mp find dmp at=9.575u
+meas tran r_mn find dmn at=9.575u
+let lsb_side_step_mv = 1e3*(vl_1 - vl_0)
+let lsb_residue_lsb = 1e3*(abs(r_lp) + abs(r_ln))/lsb_side_step_mv
+let msb_residue_lsb = (abs(r_mp) + abs(r_mn))/step
+let reset_residue_lsb = max(lsb_residue_lsb, msb_residue_lsb)
 echo "array_gain = $&gain"
 echo "release_gap_ns = $&release_gap_ns"
 echo "bridge_error_lsb = $&bridge_error_lsb"
 echo "lsb_leak_lsb = $&lsb_leak_lsb"
 echo "reset_error_mv = $&reset_error_mv"
 echo "lsb_node_peak_v = $&vln_max"
+echo "lsb_side_step_mv = $&lsb_side_step_mv"
+echo "reset_start_p_v = $&vlp_start"
+echo "reset_start_n_v = $&vln_start"
+echo "lsb_residue_lsb = $&lsb_residue_lsb"
+echo "msb_residue_lsb = $&msb_residue_lsb"
+echo "reset_residue_lsb = $&reset_residue_lsb"
 .endc
 .end

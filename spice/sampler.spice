@@ -25,22 +25,45 @@ XMrmp topmp topg vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as
 XMrmn topmn topg vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ matched to the P side
 
 * LSB-side reset switches
-* The LSB-side plates swing from about 0.05 V to 1.95 V, above vdda at low supply. Each
-* switch therefore takes its well and its off-state gate from vmax, which is held at vdda
-* while sampling and then floats, lifted by its own plate when the plate rises above vdda.
-* The switch then never sees a positive vsg or a forward-biased well.
-XMrlp toplp glp mlp vwlp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ stacked and long: leaks little at vsg = 0
-XMrlp2 mlp glp vref vwlp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ second device of the stack
-XMrln topln gln mln vwln sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ matched to the P side
-XMrln2 mln gln vref vwln sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ second device of the stack
-XMsp1 vwlp glp vdda vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ vmax to vdda while sampling, vsg = 0 after
-XMsp2 vwlp vdda toplp vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ short, so vmax tracks the plate
-XMsn1 vwln gln vdda vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ vmax to vdda while sampling, vsg = 0 after
-XMsn2 vwln vdda topln vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ short, so vmax tracks the plate
+* The LSB-side plates swing from about 0.05 V to 1.95 V, above vdda at low supply. In
+* hold each switch takes its well and its off-state gate from vmax, which sits at vdda
+* and is lifted by its own plate when the plate rises above vdda. After a fast plate step
+* the lift lags by under 0.1 V at ss_cold.
+* The switch is a standard-threshold PMOS, which leaks about a thousand times less at
+* vsg = 0 than the low-threshold one. From vref at vsg = 1.0 V it only conducts at
+* ss_cold with no body effect, so its well (blp, bln) is a node of its own: vmax in hold, and
+* pulled toward vref while sampling once the plate is a threshold below it.
+XMrlp toplp glp vref blp sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ resets a plate at 0.1 V in one sampling cycle at ss_cold
+XMrln topln gln vref bln sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ matched to the P side
+
+* switch wells
+* The well joins vmax on the falling edge of sample, while the switch is still on, so
+* its step couples into vref and not into the plate. It leaves vmax only after sd3
+* rises, once the gate has fallen, because the falling gate would pull a floating well
+* below vref.
+XMbhp blp sample vwlp vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ well to vmax in hold
+XMbdp blp sd3 vwlp vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ and early in sampling
+XMbyp xlp glp blp blp sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ cuts the pull-down in hold
+XMbbp vref toplp xlp blp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ pull-down, on while the plate is below the well
+XMbhn bln sample vwln vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMbdn bln sd3 vwln vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMbyn xln gln bln bln sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMbbn vref topln xln bln sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
+* vmax
+* XMsq holds vmax at vdda in hold while the plate is below vdda. Without it vmax is left
+* floating after it has charged the switch gate and well at the end of sampling (1.1 V at
+* ss_cold), and a plate that then rises forward-biases the well by up to 0.5 V.
+XMsp1 vwlp glp vdda vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ vmax to vdda while sampling
+XMsqp vwlp toplp vdda vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ vmax to vdda in hold, plate below vdda
+XMsp2 vwlp vdda toplp vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ lifts vmax with the plate; 0.15 um leaked nA at vsg = 0
+XMsn1 vwln gln vdda vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMsqn vwln topln vdda vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMsn2 vwln vdda topln vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XMglp_p glp sampleb2 vwlp vwlp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ off level is vmax
-XMglp_n glp sampleb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ minimum
+XMglp_n glp sampleb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ long: its off current drains vmax
 XMgln_p gln sampleb2 vwln vwln sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ off level is vmax
-XMgln_n gln sampleb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ minimum
+XMgln_n gln sampleb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ long: its off current drains vmax
 
 * input gate timing
 * tgon = track and (sample delayed). The delay holds the input gates on for a few ns
