@@ -15,8 +15,8 @@ HALF = 312.5e-9
 CONVERSION_CYCLES = 16
 RESULT_CYCLE = 12
 OFFSET_SELECT = 7
-TRIM_SWITCH_CYCLE = 3
-LONGEST_TRIM_FRAME = 8
+TRIM_SWITCH_CYCLE = 2
+LONGEST_TRIM_FRAME = 7
 SETTLE = 2e-6
 # cal_out is read this long after the decision edge, past the bridges' delays and edges
 READ_DELAY = 30e-9

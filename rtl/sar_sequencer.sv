@@ -1,9 +1,9 @@
 // SAR sequencer of DANSAR. A conversion takes 16 clock cycles: we sample in
 // cycles 0 and 1, try bits 9 down to 0 in cycles 2 to 11 and present the code in
 // cycle 12. With cal_en high we run trim measurements back to back instead: each
-// samples S0 in cycles 0 and 1, opens the plates in cycle 2, switches to S1 in
-// cycle 3, fires the difference over as many high phases as it needs and strobes
-// once at the end of the last one. The decision goes to cal_out on the next rising edge,
+// samples S0 in cycle 0, opens the plates in cycle 1, switches to S1 in cycle 2,
+// fires the difference over as many high phases as it needs and strobes once at
+// the end of the last one. The decision goes to cal_out on the next rising edge,
 // which also starts the next measurement. In both modes the ci-cells fire the
 // change in the total count that the DAC state calls for.
 
@@ -35,7 +35,7 @@ module sar_sequencer (
     localparam logic [3:0] FIRST_TRIAL = 4'd2;
     localparam logic [3:0] LAST_TRIAL  = 4'd11;
     localparam logic [3:0] RESULT      = 4'd12;
-    localparam logic [3:0] TRIM_SWITCH = 4'd3;
+    localparam logic [3:0] TRIM_SWITCH = 4'd2;
 
     // Signed count of MSB-side bit 5 + index
     function automatic logic signed [9:0] count_of(input logic [24:0] counts, input int index);
@@ -161,7 +161,7 @@ module sar_sequencer (
         pending_next   = '0;
         pending_n_next = pending_n;
         fire_next      = '0;
-        sample_next    = (step <= 4'd1);
+        sample_next    = mode_next ? (step == 4'd0) : (step <= 4'd1);
         track_next     = (step <= 4'd1) && !mode_next;
         comp_en_next   = 1'b0;
         code_next      = code;

@@ -263,14 +263,11 @@ module tb_sequencer;
         frame_last = cycle + 1;
     endtask
 
-    // Cycle 0 follows a cycle with sample low or with the strobe of a decision
     task automatic wait_frame_start();
-        bit starts;
         do begin
-            starts = (sample !== 1'b1) || (comp_en === 1'b1);
             @(posedge clk);
             #1;
-        end while (!(starts && sample === 1'b1));
+        end while (sample !== 1'b1);
         capture(0);
     endtask
 
@@ -287,17 +284,17 @@ module tb_sequencer;
 
         expect_trim(counts, select, reverse, offset, first, second, half_counts);
         remaining = (half_counts < 0 ? -half_counts : half_counts) / 2;
-        strobe = 3 + (remaining > 0 ? (remaining - 1) / 31 : 0);
+        strobe = 2 + (remaining > 0 ? (remaining - 1) / 31 : 0);
         check(frame_last == strobe + 1, $sformatf("%s: decision edge %0d cycles after the frame start",
               name, frame_last));
 
-        ok = seen_sample[0] && seen_sample[1] && seen_sample[frame_last];
+        ok = seen_sample[0] && seen_sample[frame_last];
         for (int cycle = 0; cycle < frame_last; cycle++)
-            ok &= !seen_track[cycle] && (cycle <= 1 || !seen_sample[cycle]);
-        check(ok, {name, ": sample in cycles 0 and 1 and at the decision edge, track low"});
+            ok &= !seen_track[cycle] && (cycle == 0 || !seen_sample[cycle]);
+        check(ok, {name, ": sample in cycle 0 and at the decision edge, track low"});
 
-        ok = seen_dacp[0] == first && seen_dacp[1] == first && seen_dacp[2] == first;
-        for (int cycle = 3; cycle < frame_last; cycle++)
+        ok = seen_dacp[0] == first && seen_dacp[1] == first;
+        for (int cycle = 2; cycle < frame_last; cycle++)
             ok &= seen_dacp[cycle] == second;
         for (int cycle = 0; cycle < frame_last; cycle++)
             ok &= seen_dacn[cycle] == ~seen_dacp[cycle];
@@ -305,12 +302,12 @@ module tb_sequencer;
 
         ok = 1'b1;
         for (int cycle = 0; cycle < frame_last; cycle++) begin
-            burst = (cycle >= 3) ? (remaining > 31 ? 31 : remaining) : 0;
+            burst = (cycle >= 2) ? (remaining > 31 ? 31 : remaining) : 0;
             remaining -= burst;
             if (seen_firep[cycle] !== 5'(half_counts > 0 ? burst : 0) ||
                 seen_firen[cycle] !== 5'(half_counts < 0 ? burst : 0) ||
-                seen_halfp[cycle] !== (cycle == 3 && half_counts > 0 && half_counts % 2 != 0) ||
-                seen_halfn[cycle] !== (cycle == 3 && half_counts < 0 && half_counts % 2 != 0)) begin
+                seen_halfp[cycle] !== (cycle == 2 && half_counts > 0 && half_counts % 2 != 0) ||
+                seen_halfn[cycle] !== (cycle == 2 && half_counts < 0 && half_counts % 2 != 0)) begin
                 ok = 1'b0;
                 $display("  %s: cycle %0d P %0d/%0d N %0d/%0d for %0d half counts", name, cycle,
                          seen_firep[cycle], seen_halfp[cycle], seen_firen[cycle], seen_halfn[cycle],
@@ -352,9 +349,9 @@ module tb_sequencer;
 
     // Strobe after the given number of firing phases, with the comparator enabled nowhere else
     task automatic expect_phases(input int phases, input string name);
-        bit ok = frame_last == phases + 3;
+        bit ok = frame_last == phases + 2;
         for (int cycle = 0; cycle < frame_last; cycle++)
-            ok &= seen_comp_en[cycle] == (cycle == 2 + phases);
+            ok &= seen_comp_en[cycle] == (cycle == 1 + phases);
         check(ok, $sformatf("%s: strobe after %0d phases", name, phases));
     endtask
 
@@ -407,54 +404,54 @@ module tb_sequencer;
         cal_en = 1'b1;
         trim = pack_counts(3, 0, 0, 0, 0);
         measure(7, 1'b0, 9, "offset, +9");
-        check(fired(3, 4, 1'b1, 0, 1'b0), "offset +9 fires 4 cells and the half cell on P");
+        check(fired(2, 4, 1'b1, 0, 1'b0), "offset +9 fires 4 cells and the half cell on P");
         measure(7, 1'b1, 9, "offset reversed, +9");
-        check(fired(3, 0, 1'b0, 4, 1'b1), "reversed offset +9 fires on N");
+        check(fired(2, 0, 1'b0, 4, 1'b1), "reversed offset +9 fires on N");
         measure(5, 1'b0, -3, "select 5");
         measure(6, 1'b0, -3, "select 6");
 
         // DR-1: bit 6 is searched against the trimmed bit 5
         trim_threshold = -1000;
         measure(1, 1'b0, 0, "bit 6, count 0");
-        check(fired(3, 0, 1'b0, 3, 1'b0), "bit 6 at cal_count 0 fires 3 cells on N");
-        check(seen_dacp[2] == 11'b000_0111_1111 && seen_dacp[3] == 11'b000_1000_0000,
+        check(fired(2, 0, 1'b0, 3, 1'b0), "bit 6 at cal_count 0 fires 3 cells on N");
+        check(seen_dacp[1] == 11'b000_0111_1111 && seen_dacp[2] == 11'b000_1000_0000,
               "bit 6 flips against bits 5 to 0 and the redundant unit");
         trim_threshold = 1000;
         measure_next(7, "bit 6, count 7");
-        check(fired(3, 0, 1'b1, 0, 1'b0), "bit 6 at cal_count 7 fires the half cell on P");
+        check(fired(2, 0, 1'b1, 0, 1'b0), "bit 6 at cal_count 7 fires the half cell on P");
         measure_next(-5, "bit 6, count -5");
-        check(fired(3, 0, 1'b0, 5, 1'b1), "bit 6 at cal_count -5 fires 5.5 counts on N");
+        check(fired(2, 0, 1'b0, 5, 1'b1), "bit 6 at cal_count -5 fires 5.5 counts on N");
         measure_next(6, "bit 6, count 6");
-        check(fired(3, 0, 1'b0, 0, 1'b0), "bit 6 at cal_count 6 fires nothing");
+        check(fired(2, 0, 1'b0, 0, 1'b0), "bit 6 at cal_count 6 fires nothing");
 
         // Reversed search negates cal_count
         measure(1, 1'b1, 0, "bit 6 reversed, count 0");
-        check(fired(3, 3, 1'b0, 0, 1'b0), "reversed bit 6 at cal_count 0 fires 3 cells on P");
+        check(fired(2, 3, 1'b0, 0, 1'b0), "reversed bit 6 at cal_count 0 fires 3 cells on P");
         measure_next(7, "bit 6 reversed, count 7");
-        check(fired(3, 0, 1'b0, 0, 1'b1), "reversed bit 6 at cal_count 7 fires the half cell on N");
+        check(fired(2, 0, 1'b0, 0, 1'b1), "reversed bit 6 at cal_count 7 fires the half cell on N");
         measure_next(-5, "bit 6 reversed, count -5");
-        check(fired(3, 5, 1'b1, 0, 1'b0), "reversed bit 6 at cal_count -5 fires 5.5 counts on P");
+        check(fired(2, 5, 1'b1, 0, 1'b0), "reversed bit 6 at cal_count -5 fires 5.5 counts on P");
 
         // Differences over 31 cells split over up to four phases
         trim = pack_counts(-16, -16, -16, -16, 15);
         measure(4, 1'b0, 63, "bit 9, largest difference");
-        check(fired(3, 31, 1'b1, 0, 1'b0) && fired(4, 31, 1'b0, 0, 1'b0) && fired(5, 31, 1'b0, 0, 1'b0)
-              && fired(6, 17, 1'b0, 0, 1'b0), "221 half counts split as 31, 31, 31, 17 and a half");
+        check(fired(2, 31, 1'b1, 0, 1'b0) && fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 31, 1'b0, 0, 1'b0)
+              && fired(5, 17, 1'b0, 0, 1'b0), "221 half counts split as 31, 31, 31, 17 and a half");
         expect_phases(4, "221 half counts");
         measure(4, 1'b1, 63, "bit 9 reversed, largest difference");
-        check(fired(3, 0, 1'b0, 31, 1'b1) && fired(6, 0, 1'b0, 17, 1'b0), "reversed split on N");
+        check(fired(2, 0, 1'b0, 31, 1'b1) && fired(5, 0, 1'b0, 17, 1'b0), "reversed split on N");
         expect_phases(4, "reversed 221 half counts");
         measure(4, 1'b0, -64, "bit 9, count -64");
-        check(fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 16, 1'b0, 0, 1'b0), "94 half counts split as 31 and 16");
+        check(fired(2, 31, 1'b0, 0, 1'b0) && fired(3, 16, 1'b0, 0, 1'b0), "94 half counts split as 31 and 16");
         expect_phases(2, "94 half counts");
         measure_next(28, "bit 9, 93 cells");
-        check(fired(5, 31, 1'b0, 0, 1'b0), "93 cells in three full phases");
+        check(fired(4, 31, 1'b0, 0, 1'b0), "93 cells in three full phases");
         expect_phases(3, "93 cells");
         measure_next(32, "bit 9, 95 cells");
-        check(fired(5, 31, 1'b0, 0, 1'b0) && fired(6, 2, 1'b0, 0, 1'b0), "95 cells end with 2 in cycle 6");
+        check(fired(4, 31, 1'b0, 0, 1'b0) && fired(5, 2, 1'b0, 0, 1'b0), "95 cells end with 2 in cycle 5");
         expect_phases(4, "95 cells");
         measure(4, 1'b1, 32, "bit 9 reversed, 95 cells");
-        check(fired(6, 0, 1'b0, 2, 1'b0), "reversed 95 cells end with 2 on N");
+        check(fired(5, 0, 1'b0, 2, 1'b0), "reversed 95 cells end with 2 on N");
         expect_phases(4, "reversed 95 cells");
         measure(0, 1'b0, 0, "bit 5 against the LSB half");
         measure(2, 1'b1, 21, "bit 7 reversed");
@@ -463,19 +460,19 @@ module tb_sequencer;
         // The strobe follows the last firing phase
         trim = '0;
         measure(7, 1'b0, 0, "nothing fired");
-        check(fired(3, 0, 1'b0, 0, 1'b0), "nothing fired in cycle 3");
+        check(fired(2, 0, 1'b0, 0, 1'b0), "nothing fired in cycle 2");
         expect_phases(1, "no difference");
         measure_next(62, "31 cells");
-        check(fired(3, 31, 1'b0, 0, 1'b0), "31 cells in cycle 3");
+        check(fired(2, 31, 1'b0, 0, 1'b0), "31 cells in cycle 2");
         expect_phases(1, "31 cells");
         measure_next(63, "31 cells and a half");
         expect_phases(1, "31 cells and a half");
         trim = pack_counts(1, 0, 0, 0, 0);
         measure(0, 1'b0, 62, "32 cells");
-        check(fired(3, 31, 1'b0, 0, 1'b0) && fired(4, 1, 1'b0, 0, 1'b0), "32 cells split as 31 and 1");
+        check(fired(2, 31, 1'b0, 0, 1'b0) && fired(3, 1, 1'b0, 0, 1'b0), "32 cells split as 31 and 1");
         expect_phases(2, "32 cells");
         measure(0, 1'b1, 62, "32 cells reversed");
-        check(fired(3, 0, 1'b0, 31, 1'b0) && fired(4, 0, 1'b0, 1, 1'b0), "reversed 32 cells on N");
+        check(fired(2, 0, 1'b0, 31, 1'b0) && fired(3, 0, 1'b0, 1, 1'b0), "reversed 32 cells on N");
         expect_phases(2, "reversed 32 cells");
 
         // Both decisions reach cal_out
@@ -488,28 +485,26 @@ module tb_sequencer;
         measure_next(5, "decision 0 again");
         check(cal_out == 1'b0, "cal_out low again in the next frame");
 
-        // Trim pins changed after cycle 0 and cal_count changed after cycle 3 act from the next frame
+        // Trim pins changed after cycle 0 and cal_count changed after cycle 2 act from the next frame
         trim = pack_counts(3, 0, 0, 0, 0);
         measure(1, 1'b0, 0, "bit 6 before pin changes");
         capture(0);
         record_cycle(1);
         trim = pack_counts(-5, 0, 0, 0, 0);
         record_cycle(2);
-        record_cycle(3);
         cal_count = 7'd20;
-        run_trim_frame(4);
+        run_trim_frame(3);
         check_trim_frame(pack_counts(3, 0, 0, 0, 0), 1, 1'b0, 0, "trim pins and cal_count held through the frame");
         capture(0);
         run_trim_frame();
         check_trim_frame(trim, 1, 1'b0, 20, "new pins in the next frame");
 
-        // cal_count set in cycle 2 still acts in the same frame
+        // cal_count set in cycle 1 still acts in the same frame
         capture(0);
         record_cycle(1);
-        record_cycle(2);
         cal_count = 7'd6;
-        run_trim_frame(3);
-        check_trim_frame(trim, 1, 1'b0, 6, "cal_count set in cycle 2");
+        run_trim_frame(2);
+        check_trim_frame(trim, 1, 1'b0, 6, "cal_count set in cycle 1");
 
         // A new cal_bit or cal_dir restarts the frame at the next edge
         capture(0);
@@ -571,7 +566,6 @@ module tb_sequencer;
         cal_count = -7'sd64;
         record_cycle(1);
         record_cycle(2);
-        record_cycle(3);
         check(firen == 5'd31, "aborted measurement fires its first phase");
         cal_en = 1'b0;
         convert(777.7, "conversion started in mid-measurement");
