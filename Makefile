@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl layout test demo signoff crossed dither clean
+.PHONY: all deps rtl draw layout test demo signoff crossed dither clean
 
 all: rtl
 
@@ -16,9 +16,17 @@ deps:
 rtl:
 	$(MAKE) -C rtl cosim
 
-# Drawn leaves for sign-off, written to build/layout
-layout:
+# Drawn leaves for sign-off, written to build/layout. The unit devices of ci_bias and of the
+# ci-cell groups are merged into multiplied instances for the benches (build/extracted).
+MERGED_CELLS := ci_bias ci_array
+draw:
 	$(LAYOUT_PYTHON) layout/core.py
+
+layout: draw
+	signoff extract layout/extract.toml $(MERGED_CELLS)
+	for cell in $(MERGED_CELLS); do \
+		$(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 test: rtl
 	$(MAKE) -C rtl test
