@@ -64,6 +64,10 @@ BIAS_DEVICES = {
     "o": ("vdda", "gs_drain", "gs_gate", 4.0, 1.0, 1),            # Ncopy
     "k": ("pgate", "kick", "vssa", 0.42, 1.0, 1),                 # Nkick
     "q": ("kick", "replica", "vssa", 4.0, 1.0, 1),                # Nquiet
+    "t": ("pgate", "st", "vssa", 0.42, 1.0, 1),                   # Nstart
+    "u": ("st", "ngate", "vssa", 4.0, 1.0, 1),                    # Nsense
+    "a": ("hold", "ngate", "vdda", 0.42, 20.0, 1),                # Phold1
+    "b": ("st", "ngate", "hold", 0.42, 20.0, 1),                  # Phold2
     "h": ("shift", "shift", "replica", 4.0, 2.0, 1),              # Nshift
     "f": ("vdda", "shift", "vb", 4.0, 2.0, 28),                   # Nfollow
     "r": ("replica", "replica", "replica_source", 2.0, 1.0, REPLICA_FINGERS),  # Nreplica
@@ -76,9 +80,10 @@ BIAS_ROWS = [("nfet", "x" + "r" * min(REPLICA_ROW, REPLICA_FINGERS - row * REPLI
     ("nfet", "x" + "f" * 14 + "x"),
     ("nfet", "x" + "f" * 7 + "h" + "f" * 7 + "x"),
     ("nfet", "xsssmsnsssx"),
-    ("nfet", "kqcog"),
+    ("nfet", "kqcogtu"),
     ("res", "RTB"),
     ("pfet", "xwwdwwwwdwwpewwdwwwwdwwx"),
+    ("pfet", "xabx"),
 ]
 
 # resistors: first and second terminal, length and segments, all res_high_po of RES_W; the

@@ -12,13 +12,23 @@ XNcascode pgate shift mirror_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=
 XNmirror mirror_drain ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNdiode ngate ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up
+* start-up, fast path
 * The ramp couples the kick node up and Nkick pulls pgate down, which also charges the
-* large replica gate quickly. Nquiet ends the kick once the replica is up. The kick only
-* acts on a rising supply, so a bias that stops with the supply held up does not restart.
+* large replica gate quickly. Nquiet ends the kick once the replica is up. This path only
+* acts on a supply that rises within microseconds.
 XCstart kick vdda sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 20 fF of coupling
 XNkick pgate kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so the core can take over
 XNquiet kick replica vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, clears the kick at the low ff_hot replica voltage
+
+* start-up, static path
+* With no core current ngate is at ground, the long pull-up holds st high and Nstart pulls
+* pgate down until the core runs, from any state and with the supply held up or ramped
+* slowly. Running, ngate turns Nsense on and st sits within mV of ground, and the same
+* ngate lowers the pull-up's current (35 nA at tt, 120 nA at ff_hot in the held-start runs).
+XPhold1 hold ngate vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; longest length of the kit's bins, two in series keep the running current small
+XPhold2 st ngate hold vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second half of the pull-up
+XNsense st ngate vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight times Ndiode's W/L, holds st low against the pull-up at every corner
+XNstart pgate st vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as weak as Nkick, so the core takes over
 
 * replica source level
 * The replica source sits on a tap of a Vgs/R divider. Its falling Vgs lowers the cell
