@@ -79,7 +79,9 @@ bench (`doc/design_notes.md`, "Start-up, array parasitics and CI time").
 The same may hold in the mid-scale runs, whose supply current at tt (4.0 uA) is below
 the 5.7 uA of a run with the bias alive, so the ripple rows are not yet evidence of firing
 cells. The extracted ci-cell array gives a smaller packet and a step error of 0.78 count
-against 0.04 on the schematic, because its drawn group lines do not scale with the group.
+against 0.04 on the schematic, mostly because its gate lines couple into its node lines; a
+shielded redraw on the branch `work/array` brings both back except the step at ff_hot
+(`doc/design_notes.md`).
 
 The offset taken before trim is the flip of the offset search (cal_bit = 7), printed by
 the trim bench in half counts (`offset_half_counts`) and in input LSB (`offset_lsb`). It
