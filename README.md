@@ -45,10 +45,10 @@ the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | met in the landing run (figure not kept) | not measured | not measured | trim |
-| Residual weight error after trim | at most 0.5 LSB | timed out (counts all 0) | not measured | not measured | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; 3, 4 timed out | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; 3, 4 timed out | | | trim |
+| DC code error after trim, 8 inputs | at most 2 LSB | 2 LSB (CI run of this round) | not measured | not measured | trim |
+| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB, every count 0 (CI run of this round) | not measured | not measured | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; sample 4 0.347 LSB (CI run of this round); sample 3 still running when written | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; sample 4 1 LSB (CI run of this round) | | | trim |
 | Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
 | Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
 | Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
@@ -66,7 +66,9 @@ the bench that made the figure.
 
 The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
 while converting their last DC input (the time-out is now 200 minutes); in the landing run
-the tt run finished and met the DC code error at tt. Their searches
+the tt run finished and met the DC code error at tt. In the CI run of this round (same
+circuits, `bash .ci/run` in a fresh clone, started 16:59 UTC) the tt trim run took 108.8
+minutes for 213.3 us of simulated time, with an offset of 1.45 LSB taken before trim. Their searches
 had finished with 43 to 46 frames and every count at 0, and the codes read before the
 time-out (63, 191, 320 and 448 at tt) were within 1 LSB. The trim bench could not trim at
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
