@@ -65,12 +65,13 @@ the bench that made the figure.
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
 
 The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
-while converting their last DC input (the time-out is now 200 minutes); in the landing run
-the tt run finished and met the DC code error at tt. In the CI run of this round (same
-circuits, `bash .ci/run` in a fresh clone, started 16:59 UTC) the tt trim run took 108.8
-minutes for 213.3 us of simulated time, with an offset of 1.45 LSB taken before trim. Their searches
+while converting their last DC input (the time-out is now 200 minutes). Their searches
 had finished with 43 to 46 frames and every count at 0, and the codes read before the
-time-out (63, 191, 320 and 448 at tt) were within 1 LSB. The trim bench could not trim at
+time-out (63, 191, 320 and 448 at tt) were within 1 LSB. In the landing run the tt run
+finished and met the DC code error at tt. In the CI run of this round (same circuits, extracted
+bridge, ci_bias and array, `bash .ci/run` in a fresh clone, started 16:59 UTC) the tt trim run
+took 108.8 minutes for 213.3 us of simulated time, with an offset of 1.45 LSB taken before
+trim. The trim bench could not trim at
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the
 offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").

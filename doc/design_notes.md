@@ -415,10 +415,10 @@ one instance for each. The same holds for the array's groups, whose cells share 
 gate and node nets. signoff accepts a project's own extracted netlist (`extracted = "path"`) if it
 matches the schematic and keeps at least half of Magic's capacitance, so on the branch `static-startup` `make layout` writes one from Magic's (`layout/merge.py`):
 the parallel unit instances of one net triple become one instance, and every wiring capacitor
-is kept. ci_bias
-goes from 290 transistors to 21 instances and the array from 120 to 16, and both
-configurations still pass their extraction check. A 6 us run of the whole converter took 210 s
-with the merged ci_bias against 273 s without it, with the plate voltages within 0.7 mV, and
+is kept. ci_bias goes from 290 transistors to 21 instances (296 to 26 with the start-up
+path) and the array from 120 to 16, and both configurations still pass their extraction check.
+A 6 us run of the whole converter (tt, extracted ci_bias and array, plain ngspice runs with the
+machine shared) took 210 s with the merged ci_bias against 273 s without it, with the plate voltages within 0.7 mV, and
 ci_packet at tt read 0.3815 LSB and a step error of 0.746 count with the merged array against
 0.3812 LSB and 0.723 count. The kit's threshold mismatch divides by sqrt(l*w*mult), and an
 instance's `m` does not set `mult`: over 24 seeds four parallel unit devices gave a current
