@@ -47,8 +47,8 @@ the bench that made the figure.
 |---|---|---|---|---|---|
 | DC code error after trim, 8 inputs | at most 2 LSB | 2 LSB (CI run of this round) | not measured | not measured | trim |
 | Residual weight error after trim | at most 0.5 LSB | 0.037 LSB, every count 0 (CI run of this round) | not measured | not measured | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; sample 4 0.347 LSB (CI run of this round); sample 3 still running when written | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; sample 4 1 LSB (CI run of this round) | | | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; samples 3 and 4 0.100 and 0.347 LSB (CI run of this round) | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; samples 3 and 4 2 and 1 LSB (CI run of this round) | | | trim |
 | Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
 | Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
 | Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
