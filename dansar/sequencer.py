@@ -1,0 +1,76 @@
+"""The sequencer's rules in Python, as rtl/sar_sequencer.sv applies them."""
+
+from __future__ import annotations
+
+from typing import Sequence
+
+MSB_BITS = (5, 6, 7, 8, 9)
+STATE_BITS = 11
+
+
+def count_of(counts: Sequence[int], bit: int) -> int:
+    """Signed trim count of MSB-side bit 5..9, counts given in pin order (bit 5 first)."""
+    if len(counts) != len(MSB_BITS):
+        raise ValueError(f"expected {len(MSB_BITS)} counts, got {len(counts)}")
+    return int(counts[MSB_BITS.index(bit)])
+
+
+def total_count(counts: Sequence[int], state: int) -> int:
+    """Total count that a DAC state calls for: the counts of the MSB-side bits that are set.
+
+    State bit k + 1 drives bit k, and state bit 0 is the redundant unit.
+    """
+    if not 0 <= state < 1 << STATE_BITS:
+        raise ValueError(f"DAC state {state!r} is not an {STATE_BITS}-bit word")
+    return sum(count_of(counts, bit) for bit in MSB_BITS if state >> (bit + 1) & 1)
+
+
+def conversion_states(decisions: Sequence[int]) -> list[int]:
+    """DAC state of each trial, bit 9 first, for the decisions taken so far.
+
+    A decision of 1 keeps the bit under trial; the next bit is then tried.
+    """
+    if len(decisions) > 10 or any(decision not in (0, 1) for decision in decisions):
+        raise ValueError(f"decisions must be up to ten 0 or 1 values, not {decisions!r}")
+    states = []
+    state = 1 << 10
+    for index in range(10):
+        states.append(state)
+        if index == len(decisions):
+            break
+        position = 10 - index
+        if not decisions[index]:
+            state &= ~(1 << position)
+        if position > 1:
+            state |= 1 << (position - 1)
+    return states
+
+
+def code_of(decisions: Sequence[int]) -> int:
+    """Output code of a conversion from its ten decisions, bit 9 first."""
+    if len(decisions) != 10:
+        raise ValueError(f"a conversion takes ten decisions, not {len(decisions)}")
+    code = 0
+    for decision in decisions:
+        if decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} is not 0 or 1")
+        code = code << 1 | decision
+    return code
+
+
+def fired_steps(counts: Sequence[int], decisions: Sequence[int]) -> list[int]:
+    """Signed change of the fired count at each trial of a conversion and at the result.
+
+    The ci-cells hold the total that the DAC state calls for, so each update fires the
+    difference from the total fired so far.
+    """
+    code = code_of(decisions)
+    states = conversion_states(decisions[:9])
+    states.append(code << 1)
+    fired = 0
+    steps = []
+    for state in states:
+        target = total_count(counts, state)
+        steps.append(target - fired)
+        fired = target
+    return steps
