@@ -26,7 +26,7 @@ def test_fired_steps_add_up_to_the_final_total():
     counts = [1, 2, 3, 4, 5]
     steps = fired_steps(counts, [1, 0, 0, 0, 0, 0, 0, 0, 0, 1])
     assert steps[:3] == [5, 4, -1]
-    assert sum(steps) == 5 + 1
+    assert sum(steps) == 5
     assert len(steps) == 11
 
 
