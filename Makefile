@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl layout test demo signoff crossed dither clean
+.PHONY: all deps rtl layout test demo signoff crossed dither plots clean
 
 all: rtl
 
@@ -49,6 +49,11 @@ build/crossed/%.log: rtl
 	    signoff sim benches/crossed.toml $* --corner $$corner --samples 0 || true; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# Datasheet plots from the last signoff run of signoff/dansar.toml
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/dansar
 
 clean:
 	rm -rf build

@@ -1,0 +1,159 @@
+# DANSAR datasheet
+
+DANSAR is a 10-bit, 100 kS/s differential SAR ADC hard macro in SKY130 for a wearable
+biopotential and PPG sensor chip. It runs from one 1.8 V domain and a 1.0 V reference, and
+takes a 1.6 MHz clock. The CDAC is split in two halves joined by a bridge capacitor, and its
+five MSB-side bit weights are corrected in the charge domain: banks of charge-injection cells
+(ci-cells) on the comparator-side top plates remove a trimmed number of charge packets of about
+half an LSB whenever one of those bits switches. The five signed counts sit on trim pins. A
+production trim procedure finds them with the converter's own comparator and is run once per
+die.
+
+## Where the figures come from
+
+Every figure below names its corner and the run that made it, and says what was simulated:
+
+| Source | What it is |
+|---|---|
+| schematic + extracted core | the converter's schematics (sampler, CDAC, ci_drive, comparator, with estimated wire loads) with the drawn and extracted bridge, ci_bias and ci-cell array, in ngspice with the sequencer co-simulated |
+| extracted | one drawn block alone, from its extracted layout |
+| model | the Python model of the converter (`dansar/model.py`), with parameters from block runs at the same corner |
+
+Run A is `bash .ci/run` in a fresh clone with an empty HOME on commit 0528b3d (2026-12-20,
+8-core 2.0 GHz Xeon). The circuits and benches of this version are those of run A. Corners
+are tt (typical, 27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V) and ff_hot (fast, 85 C, 1.98 V);
+mismatch samples 1 to 4 are the kit's fixed mismatch draws at tt.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | analog in | 0 to 1.0 V each, common mode 0.5 V |
+| vref | analog in | 1.0 V reference |
+| vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
+| vddd, vssd | supply | sequencer supply |
+| clk | in | 1.6 MHz, 50 % duty |
+| rst_n | in | asynchronous reset, active low |
+| trim[24:0] | in | five signed 5-bit counts, trim[4:0] for bit 5 up to trim[24:20] for bit 9 |
+| cal_en | in | 1 selects trim measurements instead of conversions |
+| cal_bit[2:0] | in | bit under measurement, 0 to 4 for bits 5 to 9, 7 for the offset |
+| cal_dir | in | direction of the measured transition (0: bit rises, 1: bit falls) |
+| cal_count[6:0] | in | signed, in half counts, fired with the transition (negated for cal_dir = 1) |
+| code[9:0] | out | result, offset binary |
+| valid | out | high for one cycle when code is new |
+| cal_out | out | decision of the last trim measurement |
+
+Full scale is 2 V differential peak-to-peak. The ideal code of a differential input v is
+floor(512 + v / 1.953 mV), clipped to 0 and 1023.
+
+## Modes
+
+**Conversion (cal_en = 0).** A conversion takes 16 clock cycles. The input is sampled in
+cycles 0 and 1, bits 9 down to 0 are tried in cycles 2 to 11, and the code is presented with
+valid in cycle 12. At each trial the ci-cells are fired to hold the sum of the counts of the
+MSB-side bits that are set, so each switching bit carries its own correction.
+
+**Trim measurement (cal_en = 1).** Measurements run back to back, each ending on the edge
+that takes its decision to cal_out. A measurement samples the DAC state with the selected bit
+on one side of its transition (the bit low and every smaller bit high, or the reverse), opens
+the plates, switches to the other state and fires the difference of the counts plus cal_count
+half counts, then strobes once. A change of cal_en, cal_bit or cal_dir restarts the measurement
+on the next clock edge. cal_count is taken when the difference is fired, so it may be changed
+while the next measurement samples.
+
+## Trim procedure
+
+The procedure is `dansar/trim.py`, driven through two functions of the test set-up: one that
+sets the cal pins, runs one measurement and returns cal_out, and one that writes the five counts.
+In production:
+
+1. Hold every count at 0 and measure the offset: cal_bit = 7, binary search of cal_count for the
+   flip of cal_out.
+2. For bits 5, 6, 7, 8 and 9 in that order, set the bit's own count to 0, binary-search cal_count
+   for the flip once with cal_dir = 0 and once with cal_dir = 1, and write the integer count
+   nearest the mean of the two flips. The comparator offset moves the two flips in opposite
+   directions, so their mean is free of it. Every larger bit is measured against the smaller
+   ones as already trimmed.
+3. Choose the five counts together from the five flip centres, so that a residual of a small bit
+   does not grow up the chain, and write them. The procedure fails with the bit named if a count
+   falls outside -16 to 15 or a search reaches the end of cal_count.
+
+A trim takes about 45 measurements of 4 or 5 clock cycles, about 0.12 ms on silicon. The chip
+holds the counts on the trim pins; a silicon-proven fuse map for them is later work.
+
+## Offsets taken before trim
+
+The offset search of step 1 reads the comparator's own offset together with any systematic
+charge of the trim frame, such as the comparator's kick onto the plates. It is printed by the
+trim bench in half counts (`offset_half_counts`) and in input LSB (`offset_lsb`). The trim
+removes it from the bit weights but not from the codes: a conversion carries it in full. The
+trim bench therefore prints the DC code error both as measured (the row) and with this offset
+taken out.
+
+| Figure | tt | Sample 3 | Sample 4 | Source, run |
+|---|---|---|---|---|
+| Offset taken before trim | 5.5 half counts, 1.45 LSB | 5.5 half counts, 1.51 LSB | 3.5 half counts, 1.09 LSB | schematic + extracted core, run A |
+| Comparator offset alone, 3 sigma of 20 samples | 4.44 mV | | | schematic, run A (comparator_offset) |
+
+## Electrical characteristics
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|---|
+| DC code error after trim, 8 inputs at the centres of codes 64 + 128k | at most 2 LSB | 2 LSB | not measured | not measured | schematic + extracted core, run A |
+| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB | not measured | not measured | schematic + extracted core, run A |
+| Residual weight error, mismatch samples 3 and 4 | at most 0.5 LSB | 0.100, 0.347 LSB | | | schematic + extracted core, run A |
+| DC code error, mismatch samples 3 and 4 | at most 2 LSB | 2, 1 LSB | | | schematic + extracted core, run A |
+| Mean code shift with 40 mV supply ripple, trim counts of ±8 | at most 1 LSB | 0 | 0 | 0 | schematic + extracted core, run A |
+| Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | schematic + extracted core, run A |
+| Analog supply plus reference current | at most 10 uA at tt | 4.0 uA | | | schematic + extracted core, run A |
+| Comparator input-referred noise, estimate from .noise | at most 400 uV | 181 uV | 151 uV | 225 uV | schematic, run A |
+| Bias start-up after a 10 us supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | schematic + extracted ci_bias, run A |
+| Plate kick in bit-9 trim frames | at most 0.1 LSB | 0.037 | 0.073 | 0.038 | schematic + extracted core, run A |
+| Unit ci packet, P side, in the corner's own LSB | 0.37 to 0.55 LSB | 0.378 | 0.356 | 0.430 | schematic + extracted core, run A |
+| Packet step from 15 to 16 counts | within 0.25 count | 0.78 | 0.78 | 0.66 | schematic + extracted core, run A |
+| P and N packets of 15 counts apart, samples 1 to 4 | at most 0.1 LSB | 0.042, 0.010, 0.084, 0.170 | | | schematic + extracted core, run A |
+| Bridge weight error, untrimmed | within 1 LSB | -0.08 | 0.09 | -0.09 | schematic + extracted bridge, run A |
+| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB | 0.034 | 0.028 | 0.255 | schematic, run A |
+
+The model's figures and the sequencer's sign-off are given in their own sections below.
+
+![Residual of each trimmed bit](residuals.png)
+
+The residual of each trimmed bit after trim, at tt and on mismatch samples 3 and 4 (the trim
+runs that finished in run A), schematic + extracted core.
+
+![Unit packet at the three corners](packet.png)
+
+The unit ci packet of each side in the corner's own LSB, plotted against the corner's
+temperature; process and supply move with it. Schematic + extracted core, run A.
+
+Both plots are generated by `doc/plots.py` (`make plots`) from the run's folder
+(build/signoff/dansar).
+
+## Figures not met
+
+These rows are open in `signoff/pending`, each with its cause. In short:
+
+- At ss_cold, ff_hot and on mismatch samples 1 and 2 the trim bench cannot trim. ci_bias has
+  only a start-up for a rising supply; the trim session starts with the supply up, the bias
+  settles in its zero-current state, no ci-cell fires and the offset search ends at the end of
+  cal_count. A static start-up path cures it and waits on a cheaper trim bench, because with
+  every trim run alive the CI run no longer fits its 120 minutes.
+- The drawn ci-cell array loses packet at ss_cold (0.356 LSB against 0.37) and gives a step of
+  0.66 to 0.78 count from 15 to 16 counts, from the capacitance of its gate and node lines. A
+  shielded redraw brings both back except the step at ff_hot and waits with the start-up.
+- The P and N packets of mismatch sample 4 differ by 0.170 LSB against 0.1.
+- The LSB-side reset switch leaks 0.255 LSB of droop over 5 us at ff_hot (0.245 LSB at 1.62 V).
+- The CI budget of the plan (15 minutes for the longest run, 180 CPU-minutes in all) is missed:
+  the tt trim run took 108.8 minutes in run A.
+
+## Layout
+
+The ci-cell array, ci_bias and the bridge are drawn by `layout/core.py` and signed off on their
+own (zero DRC errors, LVS match, extracted netlist simulated).
+
+| Block | Area | Picture |
+|---|---|---|
+| ci-cell array, both banks | 45.0 um x 54.5 um | ![ci_array](layout_ci_array.png) |
+| ci_bias | 108.7 um x 148.4 um | ![ci_bias](layout_ci_bias.png) |
+| bridge | 6.21 um x 4.42 um | ![bridge](layout_bridge.png) |
