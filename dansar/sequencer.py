@@ -74,3 +74,54 @@ def fired_steps(counts: Sequence[int], decisions: Sequence[int]) -> list[int]:
         steps.append(target - fired)
         fired = target
     return steps
+
+
+# Trim measurements
+TRIM_SELECTS = 8
+SAMPLE_CYCLES = 2
+SWITCH_CYCLE = 3
+PHASE_CELLS = 31
+CAL_COUNT_RANGE = (-64, 63)
+
+
+def trim_states(select: int, direction: int) -> tuple[int, int]:
+    """S0 and S1 of a trim measurement.
+
+    cal_bit 0 to 4 flips bit 5 to 9 against every smaller bit and the redundant unit, and
+    any other cal_bit flips nothing (the offset measurement).
+    """
+    if select not in range(TRIM_SELECTS) or direction not in (0, 1):
+        raise ValueError(f"cal_bit {select!r} or cal_dir {direction!r} out of range")
+    if select <= 4:
+        upper = 1 << (select + 6)
+        lower = upper - 1
+    else:
+        upper = lower = 0
+    return (upper, lower) if direction else (lower, upper)
+
+
+def trim_half_counts(counts: Sequence[int], select: int, direction: int, cal_count: int) -> int:
+    """Signed half counts fired when S1 is set, P side positive.
+
+    The total of S0 counts as fired already, and cal_count is negated for cal_dir 1.
+    """
+    if not CAL_COUNT_RANGE[0] <= cal_count <= CAL_COUNT_RANGE[1]:
+        raise ValueError(f"cal_count {cal_count!r} is not a signed 7-bit value")
+    first, second = trim_states(select, direction)
+    difference = total_count(counts, second) - total_count(counts, first)
+    return 2 * difference + (-cal_count if direction else cal_count)
+
+
+def trim_phases(half_counts: int) -> list[tuple[int, int]]:
+    """Cells and half cell fired in each high phase from S1 on, on the side of the sign.
+
+    The half cell goes with the first phase, and every phase but the last fires 31 cells.
+    The strobe follows the last phase, so a measurement has at least one.
+    """
+    cells, half = divmod(abs(half_counts), 2)
+    phases = [(min(cells, PHASE_CELLS), half)]
+    cells -= phases[0][0]
+    while cells:
+        phases.append((min(cells, PHASE_CELLS), 0))
+        cells -= phases[-1][0]
+    return phases

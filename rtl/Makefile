@@ -8,7 +8,7 @@ VVP      := vvp -N
 
 SOURCES := $(RTL)/sar_sequencer.sv
 
-.PHONY: all cosim test clean
+.PHONY: all cosim test selfcheck clean
 
 all: cosim
 
@@ -23,6 +23,10 @@ $(BUILD)/tb_sequencer.vvp: $(RTL)/tb_sequencer.sv $(SOURCES) | $(BUILD)
 
 test: $(BUILD)/tb_sequencer.vvp
 	$(VVP) $<
+
+# The sign-off bench: tb_selfcheck against the rules in dansar/sequencer.py
+selfcheck:
+	cd $(ROOT) && SIGNOFF_DIR=$(ROOT)/build/sequencer python3 benches/sequencer.py
 
 $(BUILD):
 	mkdir -p $@
