@@ -211,8 +211,10 @@ def check_conversion(record: Record) -> list[str]:
     if any(decision not in (0, 1) for decision in decisions):
         return checks.messages()
 
-    trials = len(decisions)
-    states = [0, 0] + rules.conversion_states(decisions[:min(trials, 10) - 1])[:trials] if trials else [0, 0]
+    # The trial of each cycle follows the decisions of the cycles before it
+    states = [0, 0]
+    if decisions:
+        states += rules.conversion_states(decisions[:-1])
     complete = len(cycles) == CONVERSION_CYCLES
     if complete:
         code = rules.code_of(decisions)
