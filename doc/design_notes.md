@@ -74,6 +74,22 @@ output sat at its undefined level. The session now holds reset for the first 2 u
 - ngspice lowers the case of the sim_args path, so the compiled image is linked into the
   run folder under a lower-case name.
 
+Met while building the self-checking sequencer bench (`rtl/tb_selfcheck.sv` with
+`benches/sequencer.py`, Icarus):
+
+- Icarus returned 1 from `$isunknown` on a concatenation even with every bit known, so every
+  edge counted as unknown (2619 of them). The outputs are packed into one vector first.
+- The first logger started each trim frame one edge late, because a search's frame starts on
+  the decision edge of the frame before. That edge is now cycle 0 of the next frame, and a
+  frame cut by a new bit or direction is logged as cut.
+- A planted slip that let a conversion strobe update cal_out went unseen, because the cut
+  conversion's last decision happened to equal cal_out. The cut now follows a decision
+  opposite to cal_out, and the Python side checks cal_out across records.
+- Ten one-line slips tried on a copy of the sequencer (no return to zero of the enables, the
+  trim firing only the bit's own count, bursts of 30, cal_count latched at cycle 0, no restart
+  on a new cal_dir, and others) were each caught with 2 to 1165 failed checks; the one kept
+  as a planted fault drops the cal_dir negation of cal_count (345 failed checks).
+
 ## Comparator
 
 **Latch never regenerated in the converter.** In a trim frame with both plates at the
