@@ -1,0 +1,5 @@
+# Repair after the tree, with port delays against the built tree
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement
