@@ -9,6 +9,7 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES      = $(ROOT)/rtl/sar_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 export SDC_FILE           = $(FLOW_DIR)/sar_sequencer.sdc
 
 # SDC_FILE is unset after the tree, so the repair step reads it under its own name
@@ -20,9 +21,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# Spread out, so that detailed routing converges in fewer passes
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.45
 
 # Timing repair after the tree
 export SKIP_CTS_REPAIR_TIMING = 1
