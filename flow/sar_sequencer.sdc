@@ -22,8 +22,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_load 0.01 [all_outputs]
 
-# rst_n is released outside the macro in step with clk, so it gets the same
-# budget as the data inputs and keeps its recovery and removal checks
+# The sequencer has no reset synchronizer, so the host must release rst_n in
+# step with clk. It gets the data inputs' budget and keeps its recovery and
+# removal checks.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
