@@ -33,7 +33,7 @@ mismatch samples 1 to 4 are the kit's fixed mismatch draws at tt.
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
 | vddd, vssd | supply | sequencer supply |
 | clk | in | 1.6 MHz, 50 % duty |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | reset, active low; asserted asynchronously, released in step with clk (no synchronizer inside) |
 | trim[24:0] | in | five signed 5-bit counts, trim[4:0] for bit 5 up to trim[24:20] for bit 9 |
 | cal_en | in | 1 selects trim measurements instead of conversions |
 | cal_bit[2:0] | in | bit under measurement, 0 to 4 for bits 5 to 9, 7 for the offset |

@@ -90,6 +90,22 @@ Met while building the self-checking sequencer bench (`rtl/tb_selfcheck.sv` with
   on a new cal_dir, and others) were each caught with 2 to 1165 failed checks; the one kept
   as a planted fault drops the cal_dir negation of cal_count (345 failed checks).
 
+Met while building the reset test (`rtl/tb_reset.sv`) and the flow (`flow/run.sh`):
+
+- A `case` on a string in Icarus printed an operand width mismatch at run time and still
+  finished with zero unknown bits, though the branch that sets up the case may never have
+  run. The test now selects its case with `if` on `==`, and an unknown case name stops it.
+- The first flow run took 11.2 minutes (utilization 40 %, placement density 0.60, synthesis
+  for speed, machine load about 8), with pin access run twice at about 2 minutes each and 459
+  violations entering detailed routing. Utilization 30 %, density 0.45 and area synthesis
+  (`ABC_AREA = 1`) brought it to 6.5 minutes with 309 violations entering detailed routing and
+  none left.
+- `from flow import report` in `benches/flow.py` found the bench itself, because a module named
+  `flow` wins over the namespace package `flow/`. The parser is `flow/flow_report.py`.
+- The sequencer has no reset synchronizer: rst_n reaches every flop directly, so the SDC times
+  its release like a data input and the host must release it in step with clk (datasheet,
+  Pins).
+
 ## Comparator
 
 **Latch never regenerated in the converter.** In a trim frame with both plates at the
