@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from typing import Sequence
 
+import numpy as np
+
 MSB_BITS = (5, 6, 7, 8, 9)
 STATE_BITS = 11
 
@@ -74,3 +76,44 @@ def fired_steps(counts: Sequence[int], decisions: Sequence[int]) -> list[int]:
         steps.append(target - fired)
         fired = target
     return steps
+
+
+def total_counts(counts: Sequence[int], states):
+    """total_count over an array of DAC states, for the model's conversions."""
+    if len(counts) != len(MSB_BITS):
+        raise ValueError(f"expected {len(MSB_BITS)} counts, got {len(counts)}")
+    states = np.asarray(states)
+    total = np.zeros(states.shape, dtype=np.int64)
+    for bit, count in zip(MSB_BITS, counts):
+        total += int(count) * ((states >> (bit + 1)) & 1)
+    return total
+
+
+def trim_states(bit, direction: int) -> tuple[int, int]:
+    """DAC states before and after the switch of a trim frame; bit None is the offset frame.
+
+    For direction 0 the first state has the bit low and every smaller bit and the
+    redundant unit high, and the second is the reverse. Direction 1 runs the other way.
+    """
+    if direction not in (0, 1):
+        raise ValueError(f"direction {direction!r} is not 0 or 1")
+    if bit is None:
+        return 0, 0
+    if bit not in MSB_BITS:
+        raise ValueError(f"bit {bit!r} is not an MSB-side bit")
+    lower = (1 << (bit + 1)) - 1
+    upper = 1 << (bit + 1)
+    return (upper, lower) if direction else (lower, upper)
+
+
+def trim_difference(counts: Sequence[int], bit, direction: int, half_counts: int) -> int:
+    """Signed half counts fired at the switch of a trim frame, positive on P.
+
+    The first state's total counts as fired, so the difference is twice the change of
+    the total, with cal_count added for direction 0 and subtracted for direction 1.
+    """
+    if not -64 <= half_counts <= 63:
+        raise ValueError(f"cal_count {half_counts} out of range")
+    before, after = trim_states(bit, direction)
+    change = 2 * (total_count(counts, after) - total_count(counts, before))
+    return change + (-half_counts if direction else half_counts)
