@@ -6,11 +6,15 @@ DANSAR ci_dac charge packet of each group, for the model
 
 * supplies and bias
 * The core is started by nodeset rather than a supply ramp, because the ramp takes
-* 50 us to settle.
+* 50 us to settle. With only pgate and ngate set, ss_cold found the stopped state (vb at
+* 15 mV). These running voltages of tt land on the running state at all three corners,
+* and at -20 C, 85 C, 1.62 V and 1.98 V of each, where a ramped transient gave the same vb.
 Vsupply vdda_src 0 {vdd}
 Rsupply vdda_src vdda 10
 Xbias vb vdda 0 ci_bias
-.nodeset v(xbias.pgate)={vdd - 0.93} v(xbias.ngate)=0.59
+.nodeset v(xbias.pgate)={vdd-0.93} v(xbias.ngate)=0.58 v(xbias.replica)=0.33 v(vb)=0.33
+.nodeset v(xbias.degen)={vdd-0.05} v(xbias.shift)=0.85 v(xbias.mirror_drain)=0.3
+.nodeset v(xbias.gs_gate)=0.5 v(xbias.gs_drain)={vdd-0.5}
 
 Xdac topp topn firep0 firep1 firep2 firep3 firep4 halfp firen0 firen1 firen2 firen3 firen4 halfn clk released vb vdda 0 ci_dac
 

@@ -25,8 +25,11 @@ xcdacn topmn topln bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 xbridge topmp toplp topmn topln bridge
 xcidac topmp topmn low low low low low low low low low low low low
 + high released vb vdda 0 ci_dac
+* bias started by nodeset, as in model_packet.sp
 Xbias vb vdda 0 ci_bias
-.nodeset v(xbias.pgate)={vdd - 0.93} v(xbias.ngate)=0.59
+.nodeset v(xbias.pgate)={vdd-0.93} v(xbias.ngate)=0.58 v(xbias.replica)=0.33 v(vb)=0.33
+.nodeset v(xbias.degen)={vdd-0.05} v(xbias.shift)=0.85 v(xbias.mirror_drain)=0.3
+.nodeset v(xbias.gs_gate)=0.5 v(xbias.gs_drain)={vdd-0.5}
 xcomp topmn topmp high high outp outn vdda 0 comparator
 
 * The open plates float, so large resistors give them vref for the operating point.

@@ -212,6 +212,10 @@ def test_packets_that_do_not_scale_fail():
     negative = dict(good, group0_fc=["-0.26"])
     with pytest.raises(model.ModelError):
         bench.packets_from(negative, "p")
+    assert bench.packets_from(dict(good, half_fc=["0.31"]), "n")[5] == pytest.approx(0.31e-15)
+    for half in ("0.04", "0.6", "-0.02"):
+        with pytest.raises(model.ModelError):
+            bench.packets_from(dict(good, half_fc=[half]), "n")
 
 
 def test_parameters_reject_garbled_values():
@@ -258,3 +262,30 @@ def test_spice_numbers():
     assert model.spice_number("1e-15") == pytest.approx(1e-15)
     with pytest.raises(model.ModelError):
         model.spice_number("f2")
+
+
+# held trim
+
+def test_held_figures_take_the_worst_point_in_either_order(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "SEEDS", range(1, 3))
+    quiet = model.ideal_parameters()
+    noisy = model.Parameters(**{**quiet.__dict__, "comparator_noise": 1e-3})
+    inputs = model.sine_inputs(1.0)
+    first = bench.held_figures(quiet, {"quiet": quiet, "noisy": noisy}, inputs)
+    last = bench.held_figures(quiet, {"noisy": noisy, "quiet": quiet}, inputs)
+    alone = bench.held_figures(quiet, {"noisy": noisy}, inputs)
+    assert first["held_sndr_db"] == pytest.approx(alone["held_sndr_db"], abs=0.3)
+    assert last["held_sndr_db"] == pytest.approx(alone["held_sndr_db"], abs=0.3)
+    assert alone["held_sndr_db"] < bench.held_figures(quiet, {"quiet": quiet}, inputs)["held_sndr_db"] - 3
+
+
+def test_compose_puts_the_point_after_the_kit(tmp_path):
+    bench = load_bench()
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\nV1 a 0 {vdd}\n.end\n")
+    lines = bench.compose(deck, "h.spice", "n.spice", {"bank": 1}, (-20.0, 1.62)).splitlines()
+    assert lines[0] == "title line"
+    assert lines[1:3] == [".include h.spice", ".include n.spice"]
+    assert lines.index(".param bank=1") < lines.index(".temp -20") < lines.index(".param vdd=1.62") < lines.index(
+        "V1 a 0 {vdd}")
