@@ -48,8 +48,7 @@ Rreleased released_src released 1k
 
 * groups of 1, 2, 4, 8 and 16 cells, one a cycle from cycle 2, then the half cell
 * The half cell's stack and series nodes hold no charge until it has fired once, so it
-* fires in cycle 7 and is read in cycle 8. It fires after the groups because a P group
-* of 2 read 40 % heavy after the P half cell had fired.
+* fires in cycle 7 and is read in cycle 8.
 Vfirep0 firep0_src 0 pwl(0 0 1503n 0 1504n {vdd*p_on} 1812.5n {vdd*p_on} 1813.5n 0)
 Vfirep1 firep1_src 0 pwl(0 0 2128n 0 2129n {vdd*p_on} 2437.5n {vdd*p_on} 2438.5n 0)
 Vfirep2 firep2_src 0 pwl(0 0 2753n 0 2754n {vdd*p_on} 3062.5n {vdd*p_on} 3063.5n 0)
