@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from typing import Sequence
 
+import numpy as np
+
 MSB_BITS = (5, 6, 7, 8, 9)
 STATE_BITS = 11
 
@@ -76,6 +78,17 @@ def fired_steps(counts: Sequence[int], decisions: Sequence[int]) -> list[int]:
     return steps
 
 
+def total_counts(counts: Sequence[int], states):
+    """total_count over an array of DAC states, for the model's conversions."""
+    if len(counts) != len(MSB_BITS):
+        raise ValueError(f"expected {len(MSB_BITS)} counts, got {len(counts)}")
+    states = np.asarray(states)
+    total = np.zeros(states.shape, dtype=np.int64)
+    for bit, count in zip(MSB_BITS, counts):
+        total += int(count) * ((states >> (bit + 1)) & 1)
+    return total
+
+
 # Trim measurements
 TRIM_SELECTS = 8
 SAMPLE_CYCLES = 2
@@ -125,3 +138,12 @@ def trim_phases(half_counts: int) -> list[tuple[int, int]]:
         phases.append((min(cells, PHASE_CELLS), 0))
         cells -= phases[-1][0]
     return phases
+
+
+def select_of(bit) -> int:
+    """cal_bit that selects MSB-side bit 5..9, or the offset measurement for None."""
+    if bit is None:
+        return TRIM_SELECTS - 1
+    if bit not in MSB_BITS:
+        raise ValueError(f"bit {bit!r} is not an MSB-side bit")
+    return bit - MSB_BITS[0]
