@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS   ?= $(shell nproc)
 
-.PHONY: all deps rtl layout test demo signoff crossed dither plots clean
+.PHONY: all deps rtl layout test demo signoff crossed dither model-held plots clean
 
 all: rtl
 
@@ -49,6 +49,15 @@ build/crossed/%.log: rtl
 	    signoff sim benches/crossed.toml $* --corner $$corner --samples 0 || true; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# Trim at 27 C and 1.8 V held over temperature and supply, on the model, outside CI (about
+# 16 minutes). It reuses the header and netlist of a tt run of the model bench.
+HELD_RUN := build/signoff/dansar.sim.model/spec/model/tt
+model-held: rtl layout
+	signoff sim signoff/dansar.toml model --corner tt
+	MODEL_HELD=1 SIGNOFF_DIR=$(HELD_RUN) SIGNOFF_HEADER=$(HELD_RUN)/header.spice \
+	    SIGNOFF_NETLIST=$(HELD_RUN)/cells.spice SIGNOFF_VREF=1.0 SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
+	    $(PYTHON) benches/model.py | tee build/model_held.log
 
 # Datasheet plots from the last signoff run of signoff/dansar.toml
 plots:
