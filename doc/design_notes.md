@@ -481,3 +481,57 @@ non-MIM capacitance on the LSB-side node, which moves the untrimmed bridge error
 the trim bench). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
 with the one-cycle trim frame on `work/onecycle` it cuts about a seventh of every trim run, and
 both wait for the next CI run.
+
+## Model, sequencer sign-off and the branch version's trim (this round)
+
+**The model's packet deck started the bias dead at ss_cold.** The model bench takes its packets
+from a short deck of both banks started from the operating point (`benches/model_packet.sp`).
+With nodesets on pgate and ngate alone, ss_cold settled in the stopped bias (vb 15 mV) and the
+bench's vb check stopped it. Every core node is now given a nodeset at its running tt voltage,
+which reaches the running state at the three corners and at the four held points and matches
+vb of a ramped transient at tt, ss_cold and ff_hot.
+
+**The half cell gave nothing on its first firing.** After the operating point its stack and
+series nodes hold no charge until it has fired once, so the first firing read -0.02 fC. The deck
+fires it once before the measured cycle. It then reads 0.66 to 0.75 of a unit at tt and ff_hot and
+1.21 of a unit on N at ss_cold (extracted array), where the trim's half count assumes 0.5; the
+model takes the measured values.
+
+**Each side solved alone lost the plate coupling.** The first model solved the P and N plates
+separately and dropped the 14.9 fF between topmp and topmn. It now solves the four top plates
+together with the matrix from an AC run of the real blocks (`benches/model_plates.sp`).
+
+**Model figures of this round** (`signoff sim signoff/dansar.toml model`, parameters from
+block runs of the schematic with the extracted bridge, ci_bias and array): SNDR after trim
+59.42, 59.87 and 58.49 dB and SFDR 73.47, 72.10 and 71.47 dB at tt, ss_cold and ff_hot, worst
+of 20 seeds, against 59.31, 59.78 and 58.55 dB untrimmed. Trimmed with noise on and the majority
+of three decisions, the worst residual is 0.486, 0.446 and 0.533 LSB, so the new row
+trim_with_noise misses at ff_hot (seed 3, 0.269 LSB without noise); no attempt at it yet. The
+comparator offset is drawn from a fixed 2.1 mV sigma and the per-cell packet mismatch from the
+sizing bound of DR-7 (4.06 %), neither from a block run. The trim held over temperature and
+supply (make model-held, 16 minutes) gave a worst residual of 0.357 LSB, SNDR 59.13 dB and
+SFDR 72.58 dB over the 20 seeds and the four held points.
+
+**The P group of 2 reads heavy in the model's packet deck.** At ff_hot it gives 1.168 LSB on
+P against 0.878 on N, 0.29 LSB apart against the 0.1 LSB of DR-7, and at tt 1.147 LSB when the
+half cell fired first in the deck but 0.805 (N 0.773) when it fired last. The extracted netlist
+couples pnode1 to phalf_stack by 1.26 fF; the cause is not confirmed yet.
+
+**The branch version's trim converts with a gain error on three samples.** `work/next` (static
+start-up, merged netlists, the redrawn array, the new LSB-side reset and one sampling cycle in
+trim frames) was run once at tt with its four mismatch samples (`signoff sim
+signoff/dansar.toml trim --corner tt`, five runs beside three helpers' runs on the 8 cores).
+Every run trimmed: residual 0.321, 0.331, 0.387, 0.396 and 0.266 LSB at tt and samples 1 to 4,
+in 183 to 215 us of simulated time and 63 to 72 minutes a run. The DC code error was 2 LSB at
+tt and on sample 4 but 5, 7 and 8 LSB on samples 1 to 3, where the codes run high in proportion
+to the input (sample 3: +1 at code 64, +8 at code 960). The bit centres on sample 2 double up
+the chain (1, 3, 8, 15 and 30.5 half counts for bits 5 to 9), the signature of an LSB half that
+is light by about half an LSB: the trim scales the MSB bits down to it, while the input is
+still sampled on the raw array. On main, samples 3 and 4 had every count at 0 and DC code errors
+of 2 and 1 LSB, so the new LSB-side reset of `work/lsb` adds a sample-dependent error to the LSB
+half that its schematic runs at the corners did not show. Finding its device comes before that
+branch lands.
+
+**Sequencer reset release.** rtl/sar_sequencer.sv has no reset synchronizer, so the flow's SDC
+times the release of rst_n like a data input and the datasheet asks the host to release it in
+step with clk.
