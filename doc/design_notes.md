@@ -531,7 +531,3 @@ still sampled on the raw array. On main, samples 3 and 4 had every count at 0 an
 of 2 and 1 LSB, so the new LSB-side reset of `work/lsb` adds a sample-dependent error to the LSB
 half that its schematic runs at the corners did not show. Finding its device comes before that
 branch lands.
-
-**Sequencer reset release.** rtl/sar_sequencer.sv has no reset synchronizer, so the flow's SDC
-times the release of rst_n like a data input and the datasheet asks the host to release it in
-step with clk.
