@@ -528,6 +528,7 @@ to the input (sample 3: +1 at code 64, +8 at code 960). The bit centres on sampl
 the chain (1, 3, 8, 15 and 30.5 half counts for bits 5 to 9), the signature of an LSB half that
 is light by about half an LSB: the trim scales the MSB bits down to it, while the input is
 still sampled on the raw array. On main, samples 3 and 4 had every count at 0 and DC code errors
-of 2 and 1 LSB, so the new LSB-side reset of `work/lsb` adds a sample-dependent error to the LSB
-half that its schematic runs at the corners did not show. Finding its device comes before that
-branch lands.
+of 2 and 1 LSB. The suspects are the new LSB-side reset of `work/lsb` and the single sampling
+cycle of `work/onecycle`, which only the trim frames use: an LSB half that reads light in the
+frames but not in conversions would give exactly this. Neither showed it in its own runs at the
+corners (schematic, no mismatch). Finding the cause comes before those branches land.
