@@ -22,6 +22,11 @@ Full scale is 2 V differential peak-to-peak around a 0.5 V common mode, with a 1
 reference and a 1.6 MHz clock (16 cycles a conversion). The supply runs from 1.62 V to
 1.98 V and the temperature from -20 C to 85 C.
 
+The datasheet is `doc/datasheet.md`. A Python model of the converter (`dansar/model.py`) takes
+its parameters from block runs at each corner and carries the long records (20 mismatch seeds,
+a near-Nyquist sine), and the sequencer has its own self-checking bench, a reset test in Icarus
+and a run through the kit's stock OpenROAD flow (`flow/`).
+
 The ci-cell array, ci_bias and the bridge are drawn by `layout/core.py` and signed off in
 their own configurations (`signoff/ci_array.toml`, `signoff/ci_bias.toml`,
 `signoff/bridge.toml`), and every bench of `signoff/dansar.toml` simulates their extracted
@@ -40,8 +45,9 @@ These figures come from the CI run of these circuits and benches in the round be
 (`bash .ci/run` in a fresh clone, `signoff run` on every configuration), and from the landing
 CI run that followed it, which printed only the rows it failed. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
 array are their extracted layouts, and the sampler, CDAC, ci_drive and comparator are
-schematics with estimated wire loads. The model does not exist yet. The last column gives
-the bench that made the figure.
+schematics with estimated wire loads. The model's figures come from its bench run with
+`signoff sim` at each corner on this tree (block parameters from the same netlists), and the
+logic's from their benches at tt. The last column gives the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -63,6 +69,13 @@ the bench that made the figure.
 | P and N packets of 15 counts apart, 4 mismatch samples at tt | at most 0.1 LSB (own row) | 0.010 to 0.170 (sample 4 unmet, landing run) | | | ci_packet |
 | Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
+| SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.42 dB | 59.87 dB | 58.49 dB | model (signoff sim of this tree) |
+| SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.47 dB | 72.10 dB | 71.47 dB | model (signoff sim of this tree) |
+| SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.17 dB | 59.78, 71.38 dB | 58.55, 71.11 dB | model (signoff sim of this tree) |
+| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.486 | 0.446 | 0.533 (unmet) | model (signoff sim of this tree) |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | | sequencer (RTL, Icarus) |
+| Sequencer outputs unknown after reset | 0 | 0 | | | reset_x (RTL, Icarus) |
+| Flow violations; worst slack at the slow and fast corners, 5 % derate | 0; at least 0 ns | 0; 0.533 and 0.138 ns | | | flow (routed sky130hd layout, OpenRCX) |
 
 The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
 while converting their last DC input (the time-out is now 200 minutes). Their searches
@@ -107,7 +120,9 @@ The whole check that CI runs is `bash .ci/run`. It installs what it needs, runs
 `make deps test`, draws the drawn leaves with `make layout`, then runs `signoff run` on
 every configuration in `signoff/` and prints `signoff/pending`. `make -j crossed` runs the
 block benches at the crossed corners of `benches/crossed.toml` outside CI
-(`doc/crossed_corners.md` has its table).
+(`doc/crossed_corners.md` has its table). `make model-held` runs the model's held-trim check
+(a trim taken at 27 C and 1.8 V, converted at -20 C, 85 C, 1.62 V and 1.98 V) outside CI, and
+`make plots` draws the datasheet's plots from the last sign-off run of `signoff/dansar.toml`.
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff
 help`), together with ngspice with d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its
@@ -130,13 +145,17 @@ timed tests.
 | sampler | 46 to 55 s | 4 |
 | startup | about 30 s | 3 |
 | comparator_noise | 17 to 26 s | 3 |
+| model | 3.0 to 4.6 minutes (`signoff sim` at each corner with other runs on the machine, this round) | 3 |
+| flow | 5.8 to 6.6 minutes (`signoff sim`, this round, two threads) | 1 |
+| sequencer, reset_x | a few seconds (`signoff sim`, this round) | 1 each |
 
 The trim and mid-scale runs simulate the whole converter: about 175 us and 92 us, at 20 to
 35 s of CPU a simulated microsecond with the extracted core and the machine full. The longest
 run misses the plan's 15 minutes by about four times, and the sum of all runs (about 650
 CPU-minutes) misses its 180 CPU-minutes. The dithered ripple rows run outside CI (`make
-dither`) to keep the whole of CI under its 120 minutes. Every bench's `minutes` is set at
-about three times its time here.
+dither`) to keep the whole of CI under its 120 minutes, and the drawn leaves' configurations
+run beside the converter's on two cores. Every bench's `minutes` is set at about three times
+its time here.
 
 ## Pins
 
@@ -160,9 +179,10 @@ about three times its time here.
 |---|---|
 | spice/ | one leaf block a file, the ci_dac parent `ci_dac.spice` and the top level `dansar.spice` |
 | layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, and the picture generator |
-| rtl/ | the sequencer, its co-simulation wrapper and its testbench |
-| dansar/ | the trim procedure, the ngspice session driver and the measurements |
-| benches/ | ngspice decks and the trim command bench |
+| rtl/ | the sequencer, its co-simulation wrapper and its testbenches (design-review cases, self-checking bench, reset test) |
+| dansar/ | the trim procedure, the model, the sequencer's rules, the ngspice session driver and the measurements |
+| flow/ | the sequencer's run through the stock OpenROAD flow: configuration, SDC and report parser |
+| benches/ | ngspice decks and the command benches (trim, model, sequencer, reset test, flow) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, crossed corners, pictures of the drawn leaves |
+| doc/ | datasheet and its plot generator, design review, design notes, crossed corners, pictures of the drawn leaves |
 | tests/ | pytest tests; `tests/cases/` holds inputs written here |
