@@ -181,9 +181,11 @@ def seed_figures(parameters, seed: int, inputs: np.ndarray) -> dict:
     result = trim.trim(converter.measure, converter.write)
     residual = max(abs(converter.residual_lsb(bit)) for bit in trim.BITS)
     converter.noise = True
-    trimmed = model.sine_figures(converter.convert(inputs))
+    trimmed_codes = converter.convert(inputs)
+    trimmed = model.sine_figures(trimmed_codes)
     converter.write([0, 0, 0, 0, 0])
-    untrimmed = model.sine_figures(converter.convert(inputs))
+    untrimmed_codes = converter.convert(inputs)
+    untrimmed = model.sine_figures(untrimmed_codes)
 
     # the same seed trimmed with noise on, each point the majority of three decisions
     noisy = model.Model(parameters, seed=seed, noise=True)
@@ -195,7 +197,8 @@ def seed_figures(parameters, seed: int, inputs: np.ndarray) -> dict:
     return {"sndr_trimmed_db": trimmed[0], "sfdr_trimmed_db": trimmed[1], "sndr_untrimmed_db": untrimmed[0],
             "sfdr_untrimmed_db": untrimmed[1], "counts": result.pins, "gain": converter.gain,
             "offset_lsb": converter.offset / (converter.gain * model.lsb_volts(parameters.vref)),
-            "residual_lsb": residual, "noisy_residual_lsb": noisy_residual}
+            "residual_lsb": residual, "noisy_residual_lsb": noisy_residual,
+            "trimmed_codes": trimmed_codes, "untrimmed_codes": untrimmed_codes}
 
 
 def held_figures(trimmed_at, held: dict, inputs: np.ndarray) -> dict[str, float]:
@@ -262,6 +265,11 @@ def main() -> int:
         index, value = model.worst(values[name] for values in figures)
         print(f"{name} = {value:.2f}")
         print(f"{name[:-3]}_worst_seed = {SEEDS[index]}")
+
+    # records of the worst trimmed seed, for the datasheet's spectrum
+    index, _ = model.worst(values["sndr_trimmed_db"] for values in figures)
+    np.savez(Path(os.environ["SIGNOFF_DIR"]) / "worst_seed_codes.npz", seed=SEEDS[index],
+             trimmed=figures[index]["trimmed_codes"], untrimmed=figures[index]["untrimmed_codes"])
     print(f"residual_lsb = {max(values['residual_lsb'] for values in figures):.3f}")
     noisy = [values["noisy_residual_lsb"] for values in figures]
     failed = sum(math.isnan(value) for value in noisy)

@@ -55,6 +55,34 @@ def residual_runs(run: Path) -> dict[str, dict[int, float]]:
     return runs
 
 
+def spectrum_dbfs(codes) -> "np.ndarray":
+    """Power of each bin of a coherent record in dB below a full-scale sine, DC dropped."""
+    import numpy as np
+
+    record = np.asarray(codes, dtype=float)
+    if record.ndim != 1 or record.size < 16 or not np.all(np.isfinite(record)):
+        raise ValueError("codes must be a finite record of at least 16 points")
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    full_scale = (512 * record.size / 2) ** 2
+    return 10 * np.log10(np.maximum(power[1:], 1e-30) / full_scale)
+
+
+def worst_spectra(run: Path) -> tuple[str, dict]:
+    """The model run whose trimmed worst seed has the lowest SNDR, and its two records."""
+    import numpy as np
+
+    from dansar.model import sine_figures
+
+    found = {}
+    for path in sorted((run / "spec" / "model").glob("*/worst_seed_codes.npz")):
+        with np.load(path) as data:
+            found[path.parent.name] = {name: data[name] for name in ("seed", "trimmed", "untrimmed")}
+    if not found:
+        raise ValueError(f"no model records under {run}")
+    where = min(found, key=lambda name: sine_figures(found[name]["trimmed"])[0])
+    return where, found[where]
+
+
 def main(argv: list[str]) -> int:
     import matplotlib
     matplotlib.use("Agg")
@@ -96,6 +124,25 @@ def main(argv: list[str]) -> int:
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "packet.png", metadata=metadata)
+
+    # spectrum of the worst seed, trimmed and untrimmed
+    sys.path.insert(0, str(out.parent))
+    from dansar.model import sine_figures
+
+    where, records = worst_spectra(run)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for name in ("untrimmed", "trimmed"):
+        sndr, sfdr = sine_figures(records[name])
+        power = spectrum_dbfs(records[name])
+        axes.plot(range(1, power.size + 1), power, linewidth=0.6,
+                  label=f"{name}: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB")
+    axes.set_xlabel("FFT bin (4096 points)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-140, 5)
+    axes.set_title(f"Model, worst seed ({int(records['seed'])}) at {where.replace('_', ' ')}")
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "spectrum.png", metadata=metadata)
     return 0
 
 

@@ -43,3 +43,18 @@ def test_row_values_take_corners_only():
     assert plots.row_values(VALUES, "ci_packet_size") == {"tt": 0.378, "ss_cold": 0.356}
     with pytest.raises(ValueError):
         plots.row_values(VALUES, "kick")
+
+
+def test_full_scale_sine_reads_near_0_dbfs():
+    import numpy as np
+
+    points, cycles = 4096, 2039
+    codes = 511.5 + 511.5 * np.sin(2 * np.pi * cycles * np.arange(points) / points)
+    power = plots.spectrum_dbfs(codes)
+    assert power[cycles - 1] == pytest.approx(20 * np.log10(511.5 / 512), abs=0.01)
+    assert plots.spectrum_dbfs(codes / 2)[cycles - 1] == pytest.approx(power[cycles - 1] - 6.02, abs=0.01)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(ValueError):
+        plots.spectrum_dbfs([1.0, float("nan")] * 10)
