@@ -52,12 +52,12 @@ build/crossed/%.log: rtl
 
 # Trim at 27 C and 1.8 V held over temperature and supply, on the model, outside CI (about
 # 16 minutes). It reuses the header and netlist of a tt run of the model bench.
-HELD_RUN := build/signoff/dansar.sim.model/spec/model/tt
+HELD_RUN := $(CURDIR)/build/signoff/dansar.sim.model/spec/model/tt
 model-held: rtl layout
 	signoff sim signoff/dansar.toml model --corner tt
 	MODEL_HELD=1 SIGNOFF_DIR=$(HELD_RUN) SIGNOFF_HEADER=$(HELD_RUN)/header.spice \
 	    SIGNOFF_NETLIST=$(HELD_RUN)/cells.spice SIGNOFF_VREF=1.0 SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
-	    $(PYTHON) benches/model.py | tee build/model_held.log
+	    $(PYTHON) benches/model.py
 
 # Datasheet plots from the last signoff run of signoff/dansar.toml
 plots:
