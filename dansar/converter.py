@@ -22,7 +22,9 @@ SETTLE = 2e-6
 READ_DELAY = 30e-9
 # the plates are read this long before the comparator's strobe starts
 BEFORE_STROBE = 1e-9
-SAVED = ["v(cal_out)", "v(xdut.comp_en)", "v(xdut.xcomp.strobe)", "v(xdut.topmp)", "v(xdut.topmn)"]
+# below this the ci bias sits in its zero-current state (running: 0.24 to 0.41 V over the corners)
+VB_RUNNING = 0.1
+SAVED = ["v(cal_out)", "v(xdut.comp_en)", "v(xdut.xcomp.strobe)", "v(xdut.topmp)", "v(xdut.topmn)", "v(xdut.vb)"]
 SAVED += [f"v(code{i})" for i in range(9, -1, -1)]
 
 
@@ -153,6 +155,11 @@ class Converter:
             # the sequencer's registers are unknown until a reset is seen, and the bias
             # settles meanwhile
             self.run_until(SETTLE)
+
+            # A stopped bias fires no cell, so every search would run to the end of cal_count.
+            vb = self.session.last("v(xdut.vb)")
+            if not vb > VB_RUNNING:
+                raise SessionError(f"ci bias stopped: vb = {vb:.3g} V after {SETTLE * 1e6:g} us")
             self.set_pin("rst_n", True)
         return math.ceil((self.now() + 20e-9) / PERIOD) * PERIOD
 

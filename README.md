@@ -88,6 +88,9 @@ trim. The trim bench could not trim at
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the
 offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
+The trim bench now reads vb after its 2 us settle and stops there with `ci bias stopped`
+when vb is under 0.1 V (0.009 to 0.029 V in those runs, 0.24 to 0.41 V in running ones), so
+those four runs end in about a minute instead of 22.
 A static start-up path that starts ci_bias with its supply held up is drawn and passes its
 configuration on the branch `static-startup`; with it every trim run goes on to its DC
 conversions, and the CI run then outgrows its 120 minutes, so it waits for a cheaper trim
@@ -132,30 +135,41 @@ the pending list.
 
 ## Bench run times
 
-Wall-clock times of one run each, from the CI run of this version (`bash .ci/run` in a fresh
-clone on this project's machine: 8 cores of an Intel Xeon at 2.0 GHz, `signoff run -j 8`,
-every ngspice run on one thread, about eight runs at a time). They are recorded figures, not
-timed tests.
+Wall-clock times of one run each, from the CI run of this round (`bash .ci/run` in a fresh
+clone with an empty HOME on commit 60b8b28, on this project's machine: 8 cores
+of an Intel Xeon at 2.0 GHz, `signoff run -j 8`, every ngspice run on one thread). They are
+recorded figures, not timed tests.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | over 100 minutes at tt and on samples 3 and 4 (the run was still converting when this was written); about 20 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
-| midscale | 51 to 53 minutes | 3 |
-| ci_packet | 24 to 26 minutes | 7 (three corners, four mismatch samples) |
-| sampler | 46 to 55 s | 4 |
-| startup | about 30 s | 3 |
-| comparator_noise | 17 to 26 s | 3 |
-| model | 3.0 to 4.6 minutes (`signoff sim` at each corner with other runs on the machine, this round) | 3 |
-| flow | 5.8 to 6.6 minutes (`signoff sim`, this round, two threads) | 1 |
-| sequencer, reset_x | a few seconds (`signoff sim`, this round) | 1 each |
+| trim | 111.6, 113.0 and 115.4 minutes at tt and on samples 4 and 3; 22 to 23.5 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
+| midscale | 55.3 to 56.5 minutes | 3 |
+| ci_packet | 24.2 to 28.9 minutes | 7 (three corners, four mismatch samples) |
+| flow | 8.9 minutes (two threads) | 1 |
+| model | 4.8 to 5.9 minutes (two ngspice runs at a time) | 3 |
+| bias_loop | 5.3 to 5.6 minutes | 3 |
+| kick | 3.3 to 3.6 minutes | 3 |
+| comparator_check | 2.4 to 2.7 minutes | 3 |
+| sampler | 0.8 to 1.2 minutes | 4 |
+| startup, comparator_noise, comparator_offset, sequencer, reset_x | under 30 s | 3, 3, 20, 1, 1 |
 
-The trim and mid-scale runs simulate the whole converter: about 175 us and 92 us, at 20 to
-35 s of CPU a simulated microsecond with the extracted core and the machine full. The longest
-run misses the plan's 15 minutes by about four times, and the sum of all runs (about 650
-CPU-minutes) misses its 180 CPU-minutes. The dithered ripple rows run outside CI (`make
-dither`) to keep the whole of CI under its 120 minutes, and the drawn leaves' configurations
-run beside the converter's on two cores. Every bench's `minutes` is set at about three times
-its time here.
+The whole CI run took 121.0 minutes (839 CPU-minutes): 1.3 minutes to build and test, 115.5
+minutes for the converter's sign-off with the drawn leaves' configurations beside it, and 4.1
+minutes for its two planted faults. That is over the CI's limit of 120 minutes. The trim and
+mid-scale runs simulate the whole converter, about 213 us and 92 us, at 20 to 35 s of CPU a
+simulated microsecond with the extracted core and the machine full. The longest run misses the
+plan's 15 minutes by more than seven times, and the sum of all runs (about 850 minutes of
+one-thread runs) misses its 180 CPU-minutes.
+
+After that run, three changes went in that were not run as a whole CI run: the trim bench
+stops after its 2 us settle when the ci bias has not started (the four runs that failed in
+their offset search after 22 to 23.5 minutes end in about a minute, checked with `signoff sim`
+at tt with its four samples, at ss_cold and at ff_hot), the model and flow benches and the
+drawn leaves' configurations run at a lower priority than the trim runs, and each bench's
+`minutes` was raised to three times its time above where it was less (trim 330, midscale 170,
+model 20, flow 30). The first frees four of the eight slots about 21 minutes earlier, so the
+mid-scale and ci_packet runs end sooner and the three trim runs share the machine with fewer
+runs for their last part. The dithered ripple rows run outside CI (`make dither`).
 
 ## Pins
 

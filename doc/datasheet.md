@@ -179,8 +179,8 @@ These rows are open in `signoff/pending`, each with its cause. In short:
 
 - At ss_cold, ff_hot and on mismatch samples 1 and 2 the trim bench cannot trim. ci_bias has
   only a start-up for a rising supply; the trim session starts with the supply up, the bias
-  settles in its zero-current state, no ci-cell fires and the offset search ends at the end of
-  cal_count. A static start-up path cures it and waits on a cheaper trim bench, because with
+  settles in its zero-current state and no ci-cell fires, so the trim bench stops after its
+  settling time. A static start-up path cures it and waits on a cheaper trim bench, because with
   every trim run alive the CI run no longer fits its 120 minutes.
 - The drawn ci-cell array loses packet at ss_cold (0.356 LSB against 0.37) and gives a step of
   0.66 to 0.78 count from 15 to 16 counts, from the capacitance of its gate and node lines. A
