@@ -41,20 +41,20 @@ estimated wire loads.
 
 ## Results
 
-These figures come from the CI run of these circuits and benches in the round before
-(`bash .ci/run` in a fresh clone, `signoff run` on every configuration), and from the landing
-CI run that followed it, which printed only the rows it failed. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
+These figures come from the CI run of this round (`bash .ci/run` in a fresh clone with an
+empty HOME on commit 60b8b28, `signoff run` on every configuration); the transistor figures
+repeat those of the two CI runs before it, whose circuits were the same. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
 array are their extracted layouts, and the sampler, CDAC, ci_drive and comparator are
-schematics with estimated wire loads. The model's figures come from its bench run with
-`signoff sim` at each corner on this tree (block parameters from the same netlists), and the
+schematics with estimated wire loads. The model's figures come from its bench in the same run
+(block parameters from the same netlists at each corner), and the
 logic's from their benches at tt. The last column gives the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | 2 LSB (CI run of this round) | not measured | not measured | trim |
-| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB, every count 0 (CI run of this round) | not measured | not measured | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; samples 3 and 4 0.100 and 0.347 LSB (CI run of this round) | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; samples 3 and 4 2 and 1 LSB (CI run of this round) | | | trim |
+| DC code error after trim, 8 inputs | at most 2 LSB | 2 LSB (CI run) | not measured | not measured | trim |
+| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB, every count 0 (CI run) | not measured | not measured | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; samples 3 and 4 0.100 and 0.347 LSB (CI run) | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; samples 3 and 4 2 and 1 LSB (CI run) | | | trim |
 | Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
 | Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
 | Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
@@ -69,21 +69,16 @@ logic's from their benches at tt. The last column gives the bench that made the 
 | P and N packets of 15 counts apart, 4 mismatch samples at tt | at most 0.1 LSB (own row) | 0.010 to 0.170 (sample 4 unmet, landing run) | | | ci_packet |
 | Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
-| SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.42 dB | 59.87 dB | 58.49 dB | model (signoff sim of this tree) |
-| SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.47 dB | 72.10 dB | 71.47 dB | model (signoff sim of this tree) |
-| SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.17 dB | 59.78, 71.38 dB | 58.55, 71.11 dB | model (signoff sim of this tree) |
-| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.486 | 0.446 | 0.533 (unmet) | model (signoff sim of this tree) |
+| SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.42 dB | 59.87 dB | 58.49 dB | model |
+| SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.47 dB | 72.10 dB | 71.47 dB | model |
+| SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.17 dB | 59.78, 71.38 dB | 58.55, 71.11 dB | model |
+| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.486 | 0.446 | 0.533 (unmet) | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | sequencer (RTL, Icarus) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | reset_x (RTL, Icarus) |
 | Flow violations; worst slack at the slow and fast corners, 5 % derate | 0; at least 0 ns | 0; 0.533 and 0.138 ns | | | flow (routed sky130hd layout, OpenRCX) |
 
-The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
-while converting their last DC input (the time-out is now 200 minutes). Their searches
-had finished with 43 to 46 frames and every count at 0, and the codes read before the
-time-out (63, 191, 320 and 448 at tt) were within 1 LSB. In the landing run the tt run
-finished and met the DC code error at tt. In the CI run of this round (same circuits, extracted
-bridge, ci_bias and array, `bash .ci/run` in a fresh clone, started 16:59 UTC) the tt trim run
-took 108.8 minutes for 213.3 us of simulated time, with an offset of 1.45 LSB taken before
+In the CI run the tt trim run took 113.0 minutes for 213.3 us of simulated time, with an offset
+of 1.45 LSB taken before
 trim. The trim bench could not trim at
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the

@@ -162,8 +162,8 @@ from block runs at those points, left a worst residual of 0.357 LSB, SNDR 59.13 
 ![Spectrum of the worst seed](spectrum.png)
 
 The spectrum of the seed with the lowest SNDR after trim (seed 14 at ff_hot), before and after
-trim, model, run A. On this seed the trim costs 0.5 dB of SNDR, within the spread that the
-comparator's noise gives a record of 4096 points, and lowers the SFDR from 75.7 to 72.2 dB.
+trim, model, run A. The SNDR is set by noise: on this seed the trim lowers it by 0.5 dB and
+the SFDR from 75.7 to 72.2 dB.
 
 ## Sequencer sign-off
 
