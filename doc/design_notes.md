@@ -532,3 +532,14 @@ of 2 and 1 LSB. The suspects are the new LSB-side reset of `work/lsb` and the si
 cycle of `work/onecycle`, which only the trim frames use: an LSB half that reads light in the
 frames but not in conversions would give exactly this. Neither showed it in its own runs at the
 corners (schematic, no mismatch). Finding the cause comes before those branches land.
+
+**CI time with the model and the logic.** The CI run of this round (commit 60b8b28) took
+121.0 minutes, over its 120: the three live trim runs took 111.6 to 115.4 minutes against 107.5
+to 110.9 in the run before, because the model bench (two ngspice runs at a time), the flow (two
+threads) and the drawn leaves' configurations, which now run beside the converter's, added
+runnable threads to a full machine, while the four trim runs with a stopped bias held four of
+the eight slots for 22 to 23.5 minutes doing nothing useful. The trim bench now reads vb after
+its 2 us settle and stops when it is under 0.1 V (0.009 to 0.029 V in those four runs, 0.24 to
+0.41 V in running ones, checked with `signoff sim` at tt with its samples, ss_cold and
+ff_hot), and the model, the flow and the drawn leaves' runs are started at nice 10. This has
+not been through a whole CI run.
