@@ -13,8 +13,6 @@ import flow_report as report  # noqa: E402
 
 
 def main() -> int:
-    # Runs beside the whole-converter runs in CI, which set its length: they come first.
-    os.nice(10)
     began = time.monotonic()
     work = ROOT / "build" / "flow"
     run = subprocess.run([str(ROOT / "flow" / "run.sh")], env={**os.environ, "FLOW_WORK": str(work)})

@@ -220,8 +220,6 @@ def held_figures(trimmed_at, held: dict, inputs: np.ndarray) -> dict[str, float]
 
 
 def main() -> int:
-    # Runs beside the whole-converter runs in CI, which set its length: they come first.
-    os.nice(10)
     began = time.monotonic()
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF", "SIGNOFF_TEMP"]
     missing = [name for name in needed if not os.environ.get(name)]

@@ -156,11 +156,10 @@ simulated microsecond with the extracted core and the machine full. The longest 
 plan's 15 minutes by more than seven times, and the sum of all runs (about 850 minutes of
 one-thread runs) misses its 180 CPU-minutes.
 
-After that run, three changes went in that were not run as a whole CI run: the trim bench
+After that run, two changes went in that were not run as a whole CI run: the trim bench
 stops after its 2 us settle when the ci bias has not started (the four runs that failed in
 their offset search after 22 to 23.5 minutes end in about a minute, checked with `signoff sim`
-at tt with its four samples, at ss_cold and at ff_hot), the model and flow benches and the
-drawn leaves' configurations run at a lower priority than the trim runs, and each bench's
+at tt with its four samples, at ss_cold and at ff_hot), and each bench's
 `minutes` was raised to three times its time above where it was less (trim 330, midscale 170,
 model 20, flow 30). The first frees four of the eight slots about 21 minutes earlier, so the
 mid-scale and ci_packet runs end sooner and the three trim runs share the machine with fewer
