@@ -16,7 +16,7 @@ PACKET_PROBE = 20
 
 def main() -> int:
     began = time.monotonic()
-    converter = from_signoff(ROOT)
+    converter = from_signoff(ROOT, needs_bias=True)
     try:
         result = trim.trim(converter.measure, converter.write)
         print(f"offset_half_counts = {result.offset_half_counts:g}")

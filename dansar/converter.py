@@ -82,9 +82,10 @@ class Converter:
     """
 
     def __init__(self, workdir: Path, header: str, netlist: str, root: Path,
-                 vdd: float, vref: float, timeout_s: float = 900.0):
+                 vdd: float, vref: float, timeout_s: float = 900.0, needs_bias: bool = False):
         self.vdd = vdd
         self.vref = vref
+        self.needs_bias = needs_bias
         self.started = False
         self.counts = [0, 0, 0, 0, 0]
         self.frames: list[str] = []
@@ -156,9 +157,10 @@ class Converter:
             # settles meanwhile
             self.run_until(SETTLE)
 
-            # A stopped bias fires no cell, so every search would run to the end of cal_count.
+            # A stopped bias fires no cell, so a trim search would run to the end of cal_count.
+            # Conversions with every count at 0 do not need it.
             vb = self.session.last("v(xdut.vb)")
-            if not vb > VB_RUNNING:
+            if self.needs_bias and not vb > VB_RUNNING:
                 raise SessionError(f"ci bias stopped: vb = {vb:.3g} V after {SETTLE * 1e6:g} us")
             self.set_pin("rst_n", True)
         return math.ceil((self.now() + 20e-9) / PERIOD) * PERIOD
@@ -261,7 +263,7 @@ class Converter:
         return codes, gain
 
 
-def from_signoff(root: Path, timeout_s: float = 900.0) -> Converter:
+def from_signoff(root: Path, timeout_s: float = 900.0, needs_bias: bool = False) -> Converter:
     """A converter session set up from the variables that a signoff command bench gets."""
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]
     missing = [name for name in needed if not os.environ.get(name)]
@@ -269,7 +271,7 @@ def from_signoff(root: Path, timeout_s: float = 900.0) -> Converter:
         raise SessionError(f"not run by signoff: {', '.join(missing)} unset")
     return Converter(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
                      os.environ["SIGNOFF_NETLIST"], root, float(os.environ["SIGNOFF_VDD"]),
-                     float(os.environ["SIGNOFF_VREF"]), timeout_s)
+                     float(os.environ["SIGNOFF_VREF"]), timeout_s, needs_bias)
 
 
 def dc_inputs(vref: float) -> tuple[list[int], list[float]]:

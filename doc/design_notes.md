@@ -541,7 +541,9 @@ runnable threads to a full machine, while the four trim runs with a stopped bias
 the eight slots for 22 to 23.5 minutes doing nothing useful. The trim bench now reads vb after
 its 2 us settle and stops when it is under 0.1 V (0.009 to 0.029 V in those four runs, 0.24 to
 0.41 V in running ones, checked with `signoff sim` at tt with its samples, ss_cold and
-ff_hot). This has not been through a whole CI run. Starting the model, flow and drawn-leaf
+ff_hot). Only the trim bench asks for it: the demo's schematic deck at tt also settles with
+the bias stopped (vb 0.021 V), and its conversions, with every count at 0, do not need it. This
+has not been through a whole CI run. Starting the model, flow and drawn-leaf
 runs at a lower priority was tried and taken out again before any run: with eight or more
 normal-priority runs on the eight cores, a niced run gets about a tenth of a core and would
 pass its time-out.
