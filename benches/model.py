@@ -261,13 +261,14 @@ def main() -> int:
               f"SNDR {values['sndr_trimmed_db']:.2f} dB trimmed and {values['sndr_untrimmed_db']:.2f} dB not, "
               f"SFDR {values['sfdr_trimmed_db']:.2f} dB trimmed, residual {values['residual_lsb']:.3f} LSB, "
               f"{values['noisy_residual_lsb']:.3f} LSB trimmed with noise")
+    worst_index = {}
     for name in ("sndr_trimmed_db", "sfdr_trimmed_db", "sndr_untrimmed_db", "sfdr_untrimmed_db"):
-        index, value = model.worst(values[name] for values in figures)
+        worst_index[name], value = model.worst(values[name] for values in figures)
         print(f"{name} = {value:.2f}")
-        print(f"{name[:-3]}_worst_seed = {SEEDS[index]}")
+        print(f"{name[:-3]}_worst_seed = {SEEDS[worst_index[name]]}")
 
     # records of the worst trimmed seed, for the datasheet's spectrum
-    index, _ = model.worst(values["sndr_trimmed_db"] for values in figures)
+    index = worst_index["sndr_trimmed_db"]
     np.savez(Path(os.environ["SIGNOFF_DIR"]) / "worst_seed_codes.npz", seed=SEEDS[index],
              trimmed=figures[index]["trimmed_codes"], untrimmed=figures[index]["untrimmed_codes"])
     print(f"residual_lsb = {max(values['residual_lsb'] for values in figures):.3f}")

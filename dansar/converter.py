@@ -159,9 +159,10 @@ class Converter:
 
             # A stopped bias fires no cell, so a trim search would run to the end of cal_count.
             # Conversions with every count at 0 do not need it.
-            vb = self.session.last("v(xdut.vb)")
-            if self.needs_bias and not vb > VB_RUNNING:
-                raise SessionError(f"ci bias stopped: vb = {vb:.3g} V after {SETTLE * 1e6:g} us")
+            if self.needs_bias:
+                vb = self.session.last("v(xdut.vb)")
+                if not vb > VB_RUNNING:
+                    raise SessionError(f"ci bias stopped: vb = {vb:.3g} V after {SETTLE * 1e6:g} us")
             self.set_pin("rst_n", True)
         return math.ceil((self.now() + 20e-9) / PERIOD) * PERIOD
 

@@ -338,23 +338,23 @@ class Model:
                 + self.charge_gain["p"] * charge["p"] + self.charge_gain["n"] * charge["n"])
 
     # trim frames
-    def measure(self, bit: Optional[int], direction: int, half_counts: int) -> int:
-        """One trim frame, as dansar.trim.trim asks for it: returns cal_out."""
+    def _frame_step(self, bit: Optional[int], direction: int, half_counts: int) -> float:
+        """Comparator input step of a noiseless trim frame, from S0 to S1 with its firing."""
         select = sequencer.select_of(bit)
         before, after = sequencer.trim_states(select, direction)
         difference = sequencer.trim_half_counts(self.counts, select, direction, half_counts)
         charge = {"p": self.banks["p"].fire(max(difference, 0)), "n": self.banks["n"].fire(max(-difference, 0))}
-        step = self._plates(np.array(after), charge) - self._plates(np.array(before), {"p": 0.0, "n": 0.0})
+        return self._plates(np.array(after), charge) - self._plates(np.array(before), {"p": 0.0, "n": 0.0})
+
+    def measure(self, bit: Optional[int], direction: int, half_counts: int) -> int:
+        """One trim frame, as dansar.trim.trim asks for it: returns cal_out."""
+        step = self._frame_step(bit, direction, half_counts)
         return int(self._decide(np.asarray(step + self._sampled_noise(()))))
 
     def residual_lsb(self, bit: int) -> float:
         """Weight error of `bit` against all smaller bits with the written counts, in input
         LSB, positive for a heavy bit: the step of a direction-0 frame at cal_count 0."""
-        select = sequencer.select_of(bit)
-        before, after = sequencer.trim_states(select, 0)
-        difference = sequencer.trim_half_counts(self.counts, select, 0, 0)
-        charge = {"p": self.banks["p"].fire(max(difference, 0)), "n": self.banks["n"].fire(max(-difference, 0))}
-        step = self._plates(np.array(after), charge) - self._plates(np.array(before), {"p": 0.0, "n": 0.0})
+        step = self._frame_step(bit, 0, 0)
         return float(-step / (self.gain * lsb_volts(self.parameters.vref)))
 
     # conversions
@@ -415,14 +415,19 @@ def sine_inputs(vref: float, points: int = SINE_POINTS, cycles: int = SINE_CYCLE
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points + phase)
 
 
-def sine_figures(codes: Sequence[float], cycles: int = SINE_CYCLES) -> tuple[float, float]:
-    """SNDR and SFDR in dB of a coherent sine record, DC excluded, no window."""
+def power_spectrum(codes: Sequence[float]) -> np.ndarray:
+    """Power of each FFT bin of a code record, mean removed, no window."""
     record = np.asarray(codes, dtype=float)
     if record.ndim != 1 or record.size < 16 or not np.all(np.isfinite(record)):
         raise ValueError("codes must be a finite record of at least 16 points")
-    if not 0 < cycles < record.size / 2:
+    return np.abs(np.fft.rfft(record - record.mean())) ** 2
+
+
+def sine_figures(codes: Sequence[float], cycles: int = SINE_CYCLES) -> tuple[float, float]:
+    """SNDR and SFDR in dB of a coherent sine record, DC excluded, no window."""
+    power = power_spectrum(codes)
+    if not 0 < cycles < np.size(codes) / 2:
         raise ValueError(f"signal bin {cycles} is outside the first Nyquist zone")
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
     power[0] = 0.0
     signal = power[cycles]
     rest = power.copy()
