@@ -22,6 +22,11 @@ Full scale is 2 V differential peak-to-peak around a 0.5 V common mode, with a 1
 reference and a 1.6 MHz clock (16 cycles a conversion). The supply runs from 1.62 V to
 1.98 V and the temperature from -20 C to 85 C.
 
+The datasheet is `doc/datasheet.md`. A Python model of the converter (`dansar/model.py`) takes
+its parameters from block runs at each corner and carries the long records (20 mismatch seeds,
+a near-Nyquist sine), and the sequencer has its own self-checking bench, a reset test in Icarus
+and a run through the kit's stock OpenROAD flow (`flow/`).
+
 The ci-cell array, ci_bias and the bridge are drawn by `layout/core.py` and signed off in
 their own configurations (`signoff/ci_array.toml`, `signoff/ci_bias.toml`,
 `signoff/bridge.toml`), and every bench of `signoff/dansar.toml` simulates their extracted
@@ -36,19 +41,20 @@ estimated wire loads.
 
 ## Results
 
-These figures come from the CI run of these circuits and benches in the round before
-(`bash .ci/run` in a fresh clone, `signoff run` on every configuration), and from the landing
-CI run that followed it, which printed only the rows it failed. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
+These figures come from the CI run of this round (`bash .ci/run` in a fresh clone with an
+empty HOME on commit 60b8b28, `signoff run` on every configuration); the transistor figures
+repeat those of the two CI runs before it, whose circuits were the same. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
 array are their extracted layouts, and the sampler, CDAC, ci_drive and comparator are
-schematics with estimated wire loads. The model does not exist yet. The last column gives
-the bench that made the figure.
+schematics with estimated wire loads. The model's figures come from its bench in the same run
+(block parameters from the same netlists at each corner), and the
+logic's from their benches at tt. The last column gives the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | met in the landing run (figure not kept) | not measured | not measured | trim |
-| Residual weight error after trim | at most 0.5 LSB | timed out (counts all 0) | not measured | not measured | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; 3, 4 timed out | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; 3, 4 timed out | | | trim |
+| DC code error after trim, 8 inputs | at most 2 LSB | 2 LSB (CI run) | not measured | not measured | trim |
+| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB, every count 0 (CI run) | not measured | not measured | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; samples 3 and 4 0.100 and 0.347 LSB (CI run) | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; samples 3 and 4 2 and 1 LSB (CI run) | | | trim |
 | Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
 | Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
 | Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
@@ -63,15 +69,23 @@ the bench that made the figure.
 | P and N packets of 15 counts apart, 4 mismatch samples at tt | at most 0.1 LSB (own row) | 0.010 to 0.170 (sample 4 unmet, landing run) | | | ci_packet |
 | Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
 | LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
+| SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.42 dB | 59.87 dB | 58.49 dB | model |
+| SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.47 dB | 72.10 dB | 71.47 dB | model |
+| SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.17 dB | 59.78, 71.38 dB | 58.55, 71.11 dB | model |
+| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.486 | 0.446 | 0.533 (unmet) | model |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | | sequencer (RTL, Icarus) |
+| Sequencer outputs unknown after reset | 0 | 0 | | | reset_x (RTL, Icarus) |
+| Flow violations; worst slack at the slow and fast corners, 5 % derate | 0; at least 0 ns | 0; 0.533 and 0.138 ns | | | flow (routed sky130hd layout, OpenRCX) |
 
-The trim runs at tt and on samples 3 and 4 passed the 100-minute time-out of that CI run
-while converting their last DC input (the time-out is now 200 minutes); in the landing run
-the tt run finished and met the DC code error at tt. Their searches
-had finished with 43 to 46 frames and every count at 0, and the codes read before the
-time-out (63, 191, 320 and 448 at tt) were within 1 LSB. The trim bench could not trim at
+In the CI run the tt trim run took 113.0 minutes for 213.3 us of simulated time, with an offset
+of 1.45 LSB taken before
+trim. The trim bench could not trim at
 ss_cold, ff_hot and on mismatch samples 1 and 2: there the
 ci bias settles in its zero-current state in the converter session, no cell fires, and the
 offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
+The trim bench now reads vb after its 2 us settle and stops there with `ci bias stopped`
+when vb is under 0.1 V (0.009 to 0.029 V in those runs, 0.24 to 0.41 V in running ones), so
+those four runs end in about a minute instead of 22.
 A static start-up path that starts ci_bias with its supply held up is drawn and passes its
 configuration on the branch `static-startup`; with it every trim run goes on to its DC
 conversions, and the CI run then outgrows its 120 minutes, so it waits for a cheaper trim
@@ -79,7 +93,9 @@ bench (`doc/design_notes.md`, "Start-up, array parasitics and CI time").
 The same may hold in the mid-scale runs, whose supply current at tt (4.0 uA) is below
 the 5.7 uA of a run with the bias alive, so the ripple rows are not yet evidence of firing
 cells. The extracted ci-cell array gives a smaller packet and a step error of 0.78 count
-against 0.04 on the schematic, because its drawn group lines do not scale with the group.
+against 0.04 on the schematic, mostly because its gate lines couple into its node lines; a
+shielded redraw on the branch `work/array` brings both back except the step at ff_hot
+(`doc/design_notes.md`).
 
 The offset taken before trim is the flip of the offset search (cal_bit = 7), printed by
 the trim bench in half counts (`offset_half_counts`) and in input LSB (`offset_lsb`). It
@@ -102,7 +118,9 @@ The whole check that CI runs is `bash .ci/run`. It installs what it needs, runs
 `make deps test`, draws the drawn leaves with `make layout`, then runs `signoff run` on
 every configuration in `signoff/` and prints `signoff/pending`. `make -j crossed` runs the
 block benches at the crossed corners of `benches/crossed.toml` outside CI
-(`doc/crossed_corners.md` has its table).
+(`doc/crossed_corners.md` has its table). `make model-held` runs the model's held-trim check
+(a trim taken at 27 C and 1.8 V, converted at -20 C, 85 C, 1.62 V and 1.98 V) outside CI, and
+`make plots` draws the datasheet's plots from the last sign-off run of `signoff/dansar.toml`.
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff
 help`), together with ngspice with d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its
@@ -112,26 +130,40 @@ the pending list.
 
 ## Bench run times
 
-Wall-clock times of one run each, from the CI run of this version (`bash .ci/run` in a fresh
-clone on this project's machine: 8 cores of an Intel Xeon at 2.0 GHz, `signoff run -j 8`,
-every ngspice run on one thread, about eight runs at a time). They are recorded figures, not
-timed tests.
+Wall-clock times of one run each, from the CI run of this round (`bash .ci/run` in a fresh
+clone with an empty HOME on commit 60b8b28, on this project's machine: 8 cores
+of an Intel Xeon at 2.0 GHz, `signoff run -j 8`, every ngspice run on one thread). They are
+recorded figures, not timed tests.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | over 100 minutes at tt and on samples 3 and 4 (the run was still converting when this was written); about 20 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
-| midscale | 51 to 53 minutes | 3 |
-| ci_packet | 24 to 26 minutes | 7 (three corners, four mismatch samples) |
-| sampler | 46 to 55 s | 4 |
-| startup | about 30 s | 3 |
-| comparator_noise | 17 to 26 s | 3 |
+| trim | 111.6, 113.0 and 115.4 minutes at tt and on samples 4 and 3; 22 to 23.5 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
+| midscale | 55.3 to 56.5 minutes | 3 |
+| ci_packet | 24.2 to 28.9 minutes | 7 (three corners, four mismatch samples) |
+| flow | 8.9 minutes (two threads) | 1 |
+| model | 4.8 to 5.9 minutes (two ngspice runs at a time) | 3 |
+| bias_loop | 5.3 to 5.6 minutes | 3 |
+| kick | 3.3 to 3.6 minutes | 3 |
+| comparator_check | 2.4 to 2.7 minutes | 3 |
+| sampler | 0.8 to 1.2 minutes | 4 |
+| startup, comparator_noise, comparator_offset, sequencer, reset_x | under 30 s | 3, 3, 20, 1, 1 |
 
-The trim and mid-scale runs simulate the whole converter: about 175 us and 92 us, at 20 to
-35 s of CPU a simulated microsecond with the extracted core and the machine full. The longest
-run misses the plan's 15 minutes by about four times, and the sum of all runs (about 650
-CPU-minutes) misses its 180 CPU-minutes. The dithered ripple rows run outside CI (`make
-dither`) to keep the whole of CI under its 120 minutes. Every bench's `minutes` is set at
-about three times its time here.
+The whole CI run took 121.0 minutes (839 CPU-minutes): 1.3 minutes to build and test, 115.5
+minutes for the converter's sign-off with the drawn leaves' configurations beside it, and 4.1
+minutes for its two planted faults. That is over the CI's limit of 120 minutes. The trim and
+mid-scale runs simulate the whole converter, about 213 us and 92 us, at 20 to 35 s of CPU a
+simulated microsecond with the extracted core and the machine full. The longest run misses the
+plan's 15 minutes by more than seven times, and the sum of all runs (about 850 minutes of
+one-thread runs) misses its 180 CPU-minutes.
+
+After that run, two changes went in that were not run as a whole CI run: the trim bench
+stops after its 2 us settle when the ci bias has not started (the four runs that failed in
+their offset search after 22 to 23.5 minutes end in about a minute, checked with `signoff sim`
+at tt with its four samples, at ss_cold and at ff_hot), and each bench's
+`minutes` was raised to three times its time above where it was less (trim 330, midscale 170,
+model 20, flow 30). The first frees four of the eight slots about 21 minutes earlier, so the
+mid-scale and ci_packet runs end sooner and the three trim runs share the machine with fewer
+runs for their last part. The dithered ripple rows run outside CI (`make dither`).
 
 ## Pins
 
@@ -155,9 +187,10 @@ about three times its time here.
 |---|---|
 | spice/ | one leaf block a file, the ci_dac parent `ci_dac.spice` and the top level `dansar.spice` |
 | layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, and the picture generator |
-| rtl/ | the sequencer, its co-simulation wrapper and its testbench |
-| dansar/ | the trim procedure, the ngspice session driver and the measurements |
-| benches/ | ngspice decks and the trim command bench |
+| rtl/ | the sequencer, its co-simulation wrapper and its testbenches (design-review cases, self-checking bench, reset test) |
+| dansar/ | the trim procedure, the model, the sequencer's rules, the ngspice session driver and the measurements |
+| flow/ | the sequencer's run through the stock OpenROAD flow: configuration, SDC and report parser |
+| benches/ | ngspice decks and the command benches (trim, model, sequencer, reset test, flow) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, crossed corners, pictures of the drawn leaves |
+| doc/ | datasheet and its plot generator, design review, design notes, crossed corners, pictures of the drawn leaves |
 | tests/ | pytest tests; `tests/cases/` holds inputs written here |

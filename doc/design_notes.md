@@ -74,6 +74,38 @@ output sat at its undefined level. The session now holds reset for the first 2 u
 - ngspice lowers the case of the sim_args path, so the compiled image is linked into the
   run folder under a lower-case name.
 
+Met while building the self-checking sequencer bench (`rtl/tb_selfcheck.sv` with
+`benches/sequencer.py`, Icarus):
+
+- Icarus returned 1 from `$isunknown` on a concatenation even with every bit known, so every
+  edge counted as unknown (2619 of them). The outputs are packed into one vector first.
+- The first logger started each trim frame one edge late, because a search's frame starts on
+  the decision edge of the frame before. That edge is now cycle 0 of the next frame, and a
+  frame cut by a new bit or direction is logged as cut.
+- A planted slip that let a conversion strobe update cal_out went unseen, because the cut
+  conversion's last decision happened to equal cal_out. The cut now follows a decision
+  opposite to cal_out, and the Python side checks cal_out across records.
+- Ten one-line slips tried on a copy of the sequencer (no return to zero of the enables, the
+  trim firing only the bit's own count, bursts of 30, cal_count latched at cycle 0, no restart
+  on a new cal_dir, and others) were each caught with 2 to 1165 failed checks; the one kept
+  as a planted fault drops the cal_dir negation of cal_count (345 failed checks).
+
+Met while building the reset test (`rtl/tb_reset.sv`) and the flow (`flow/run.sh`):
+
+- A `case` on a string in Icarus printed an operand width mismatch at run time and still
+  finished with zero unknown bits, though the branch that sets up the case may never have
+  run. The test now selects its case with `if` on `==`, and an unknown case name stops it.
+- The first flow run took 11.2 minutes (utilization 40 %, placement density 0.60, synthesis
+  for speed, machine load about 8), with pin access run twice at about 2 minutes each and 459
+  violations entering detailed routing. Utilization 30 %, density 0.45 and area synthesis
+  (`ABC_AREA = 1`) brought it to 6.5 minutes with 309 violations entering detailed routing and
+  none left.
+- `from flow import report` in `benches/flow.py` found the bench itself, because a module named
+  `flow` wins over the namespace package `flow/`. The parser is `flow/flow_report.py`.
+- The sequencer has no reset synchronizer: rst_n reaches every flop directly, so the SDC times
+  its release like a data input and the host must release it in step with clk (datasheet,
+  Pins).
+
 ## Comparator
 
 **Latch never regenerated in the converter.** In a trim frame with both plates at the
@@ -415,10 +447,10 @@ one instance for each. The same holds for the array's groups, whose cells share 
 gate and node nets. signoff accepts a project's own extracted netlist (`extracted = "path"`) if it
 matches the schematic and keeps at least half of Magic's capacitance, so on the branch `static-startup` `make layout` writes one from Magic's (`layout/merge.py`):
 the parallel unit instances of one net triple become one instance, and every wiring capacitor
-is kept. ci_bias
-goes from 290 transistors to 21 instances and the array from 120 to 16, and both
-configurations still pass their extraction check. A 6 us run of the whole converter took 210 s
-with the merged ci_bias against 273 s without it, with the plate voltages within 0.7 mV, and
+is kept. ci_bias goes from 290 transistors to 21 instances (296 to 26 with the start-up
+path) and the array from 120 to 16, and both configurations still pass their extraction check.
+A 6 us run of the whole converter (tt, extracted ci_bias and array, plain ngspice runs with the
+machine shared) took 210 s with the merged ci_bias against 273 s without it, with the plate voltages within 0.7 mV, and
 ci_packet at tt read 0.3815 LSB and a step error of 0.746 count with the merged array against
 0.3812 LSB and 0.723 count. The kit's threshold mismatch divides by sqrt(l*w*mult), and an
 instance's `m` does not set `mult`: over 24 seeds four parallel unit devices gave a current
@@ -449,3 +481,69 @@ non-MIM capacitance on the LSB-side node, which moves the untrimmed bridge error
 the trim bench). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
 with the one-cycle trim frame on `work/onecycle` it cuts about a seventh of every trim run, and
 both wait for the next CI run.
+
+## Model, sequencer sign-off and the branch version's trim (this round)
+
+**The model's packet deck started the bias dead at ss_cold.** The model bench takes its packets
+from a short deck of both banks started from the operating point (`benches/model_packet.sp`).
+With nodesets on pgate and ngate alone, ss_cold settled in the stopped bias (vb 15 mV) and the
+bench's vb check stopped it. Every core node is now given a nodeset at its running tt voltage,
+which reaches the running state at the three corners and at the four held points and matches
+vb of a ramped transient at tt, ss_cold and ff_hot.
+
+**The half cell gave nothing on its first firing.** After the operating point its stack and
+series nodes hold no charge until it has fired once, so the first firing read -0.02 fC. The deck
+fires it once before the measured cycle. It then reads 0.66 to 0.75 of a unit at tt and ff_hot and
+1.21 of a unit on N at ss_cold (extracted array), where the trim's half count assumes 0.5; the
+model takes the measured values.
+
+**Each side solved alone lost the plate coupling.** The first model solved the P and N plates
+separately and dropped the 14.9 fF between topmp and topmn. It now solves the four top plates
+together with the matrix from an AC run of the real blocks (`benches/model_plates.sp`).
+
+**Model figures of this round** (`signoff sim signoff/dansar.toml model`, parameters from
+block runs of the schematic with the extracted bridge, ci_bias and array): SNDR after trim
+59.42, 59.87 and 58.49 dB and SFDR 73.47, 72.10 and 71.47 dB at tt, ss_cold and ff_hot, worst
+of 20 seeds, against 59.31, 59.78 and 58.55 dB untrimmed. Trimmed with noise on and the majority
+of three decisions, the worst residual is 0.486, 0.446 and 0.533 LSB, so the new row
+trim_with_noise misses at ff_hot (seed 3, 0.269 LSB without noise); no attempt at it yet. The
+comparator offset is drawn from a fixed 2.1 mV sigma and the per-cell packet mismatch from the
+sizing bound of DR-7 (4.06 %), neither from a block run. The trim held over temperature and
+supply (make model-held, 16 minutes) gave a worst residual of 0.357 LSB, SNDR 59.13 dB and
+SFDR 72.58 dB over the 20 seeds and the four held points.
+
+**The P group of 2 reads heavy in the model's packet deck.** At ff_hot it gives 1.168 LSB on
+P against 0.878 on N, 0.29 LSB apart against the 0.1 LSB of DR-7, and at tt 1.147 LSB when the
+half cell fired first in the deck but 0.805 (N 0.773) when it fired last. The extracted netlist
+couples pnode1 to phalf_stack by 1.26 fF; the cause is not confirmed yet.
+
+**The branch version's trim converts with a gain error on three samples.** `work/next` (static
+start-up, merged netlists, the redrawn array, the new LSB-side reset and one sampling cycle in
+trim frames) was run once at tt with its four mismatch samples (`signoff sim
+signoff/dansar.toml trim --corner tt`, five runs beside three helpers' runs on the 8 cores).
+Every run trimmed: residual 0.321, 0.331, 0.387, 0.396 and 0.266 LSB at tt and samples 1 to 4,
+in 183 to 215 us of simulated time and 63 to 72 minutes a run. The DC code error was 2 LSB at
+tt and on sample 4 but 5, 7 and 8 LSB on samples 1 to 3, where the codes run high in proportion
+to the input (sample 3: +1 at code 64, +8 at code 960). The bit centres on sample 2 double up
+the chain (1, 3, 8, 15 and 30.5 half counts for bits 5 to 9), the signature of an LSB half that
+is light by about half an LSB: the trim scales the MSB bits down to it, while the input is
+still sampled on the raw array. On main, samples 3 and 4 had every count at 0 and DC code errors
+of 2 and 1 LSB. The suspects are the new LSB-side reset of `work/lsb` and the single sampling
+cycle of `work/onecycle`, which only the trim frames use: an LSB half that reads light in the
+frames but not in conversions would give exactly this. Neither showed it in its own runs at the
+corners (schematic, no mismatch). Finding the cause comes before those branches land.
+
+**CI time with the model and the logic.** The CI run of this round (commit 60b8b28) took
+121.0 minutes, over its 120: the three live trim runs took 111.6 to 115.4 minutes against 107.5
+to 110.9 in the run before, because the model bench (two ngspice runs at a time), the flow (two
+threads) and the drawn leaves' configurations, which now run beside the converter's, added
+runnable threads to a full machine, while the four trim runs with a stopped bias held four of
+the eight slots for 22 to 23.5 minutes doing nothing useful. The trim bench now reads vb after
+its 2 us settle and stops when it is under 0.1 V (0.009 to 0.029 V in those four runs, 0.24 to
+0.41 V in running ones, checked with `signoff sim` at tt with its samples, ss_cold and
+ff_hot). Only the trim bench asks for it: the demo's schematic deck at tt also settles with
+the bias stopped (vb 0.021 V), and its conversions, with every count at 0, do not need it. This
+has not been through a whole CI run. Starting the model, flow and drawn-leaf
+runs at a lower priority was tried and taken out again before any run: with eight or more
+normal-priority runs on the eight cores, a niced run gets about a tenth of a core and would
+pass its time-out.
