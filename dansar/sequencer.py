@@ -91,8 +91,8 @@ def total_counts(counts: Sequence[int], states):
 
 # Trim measurements
 TRIM_SELECTS = 8
-SAMPLE_CYCLES = 2
-SWITCH_CYCLE = 3
+SAMPLE_CYCLES = 1
+SWITCH_CYCLE = 2
 PHASE_CELLS = 31
 CAL_COUNT_RANGE = (-64, 63)
 

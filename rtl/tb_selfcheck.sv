@@ -431,17 +431,17 @@ module tb_selfcheck;
         frame(4, 1'b0, 50, "pins in the next frame");
 
         // A new cal_bit or cal_dir restarts the frame at the next edge
-        frame_until(4, 1'b0, 10, 2, "bit 9 cut by cal_dir");
+        frame_until(4, 1'b0, 10, 1, "bit 9 cut by cal_dir");
         cal_dir = 1'b1;
         close_record(1'b0);
         frame(4, 1'b1, 10, "restarted by cal_dir");
-        frame_until(3, 1'b0, 10, 3, "bit 8 cut by cal_bit");
+        frame_until(3, 1'b0, 10, 2, "bit 8 cut by cal_bit");
         cal_bit = 3'd2;
         close_record(1'b0);
         frame(2, 1'b1, 10, "restarted by cal_bit");
 
         // cal_en dropped during a split firing: the conversion starts at the next edge
-        frame_until(4, 1'b0, 63, 4, "bit 9 cut by cal_en");
+        frame_until(4, 1'b0, 63, 3, "bit 9 cut by cal_en");
         cal_en = 1'b0;
         close_record(1'b0);
         set_converter(trim, 0.0);
@@ -464,7 +464,7 @@ module tb_selfcheck;
         frame(3, 1'b0, -33, "next frame");
 
         // Reset during a split firing, with the enables high
-        frame_until(4, 1'b1, 40, 3, "bit 9 cut by reset");
+        frame_until(4, 1'b1, 40, 2, "bit 9 cut by reset");
         @(posedge clk) #100;
         check(any_enable() === 1'b1, "enables high before the reset in a frame");
         reset_now("in a split firing");

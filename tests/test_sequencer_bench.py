@@ -71,7 +71,7 @@ def test_trim_rule_rejects_bad_inputs(select, direction, cal_count):
 def test_short_log_passes():
     log = bench.parse_log(SHORT_LOG)
     assert [record.kind for record in log.records] == ["conversion", "frame"]
-    assert len(log.records[0].cycles) == 16 and len(log.records[1].cycles) == 7
+    assert len(log.records[0].cycles) == 16 and len(log.records[1].cycles) == 6
     assert (log.passed, log.failed, len(log.resets)) == (2, 0, 1)
     assert bench.compare(log) == []
 
@@ -98,10 +98,10 @@ def test_conversion_fault_is_one_failure(line_start, old, new, check):
 
 
 @pytest.mark.parametrize("line_start, old, new, check", [
-    ("cycle 3 ", "firen=31 halfp=0 halfn=1", "firen=31 halfp=1 halfn=0", "fired half counts by the trim rule"),
-    ("cycle 5 ", "firen=15", "firen=16", "fired half counts by the trim rule"),
-    ("cycle 6 ", "cal_out=1", "cal_out=0", "cal_out from the strobe"),
-    ("cycle 3 ", "dacp=1023 dacn=1024", "dacp=1024 dacn=1023", "S0 then S1"),
+    ("cycle 2 ", "firen=31 halfp=0 halfn=1", "firen=31 halfp=1 halfn=0", "fired half counts by the trim rule"),
+    ("cycle 4 ", "firen=15", "firen=16", "fired half counts by the trim rule"),
+    ("cycle 5 ", "cal_out=1", "cal_out=0", "cal_out from the strobe"),
+    ("cycle 2 ", "dacp=1023 dacn=1024", "dacp=1024 dacn=1023", "S0 then S1"),
 ])
 def test_frame_fault_is_one_failure(line_start, old, new, check):
     head, frame = SHORT_LOG.split("record frame")
@@ -127,7 +127,7 @@ def test_reversed_frame_read_as_forward_fails():
 def test_cal_out_change_between_records_fails():
     head, frame = SHORT_LOG.split("record frame")
     lines = frame.splitlines()
-    lines[1:7] = [line.replace("cal_out=0", "cal_out=1") for line in lines[1:7]]
+    lines[1:6] = [line.replace("cal_out=0", "cal_out=1") for line in lines[1:6]]
     messages = failures(head + "record frame" + "\n".join(lines) + "\n")
     assert len(messages) == 1 and "cal_out changed from 0 to 1" in messages[0]
 
