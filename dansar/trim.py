@@ -178,29 +178,47 @@ def absolute_errors(centres: dict[int, float], searched: dict[int, int]) -> dict
     return found
 
 
-def residuals(absolute: dict[int, float], counts: dict[int, int]) -> tuple[dict[int, float], dict[int, float]]:
+def lsb_half_error(absolute: dict[int, float]) -> float:
+    """The LSB half's weight error in counts, from errors found against an exact LSB half.
+
+    A flip only compares a bit with the bits below it, so an LSB half light by e reads
+    exactly like bit b heavy by 2^(b-5) e. The bridge mismatches about as much as one MSB
+    unit, so the likeliest split of the errors over the 31 MSB units and the LSB half
+    leaves the array's total error at zero.
+    """
+    return -sum(absolute.values()) / 32
+
+
+def split_errors(absolute: dict[int, float]) -> tuple[dict[int, float], float]:
+    """The MSB bits' errors and the LSB half's error, in counts, split as lsb_half_error does."""
+    lsb_half = lsb_half_error(absolute)
+    return {bit: absolute[bit] + 2 ** (bit - BITS[0]) * lsb_half for bit in BITS}, lsb_half
+
+
+def residuals(absolute: dict[int, float], counts: dict[int, int],
+              lsb_half: float = 0.0) -> tuple[dict[int, float], dict[int, float]]:
     """Absolute and relative residuals in counts for the given counts.
 
     The relative residual is what a flip of the bit against all smaller ones shows.
     """
     left = {bit: absolute[bit] - counts[bit] for bit in BITS}
-    relative = {bit: left[bit] - sum(left[lower] for lower in BITS if lower < bit) for bit in BITS}
+    relative = {bit: left[bit] - sum(left[lower] for lower in BITS if lower < bit) - lsb_half for bit in BITS}
     return left, relative
 
 
-def code_errors(left: dict[int, float], absolute: dict[int, float]) -> list[float]:
+def code_errors(left: dict[int, float], absolute: dict[int, float], lsb_half: float = 0.0) -> list[float]:
     """Code error in counts at the centre of every MSB code.
 
-    The input is sampled on the raw array, so its scale follows the bits' absolute errors
-    with no count applied, while the DAC weighs each bit with its count: at code C the
-    error is the sum of the residuals `left` of the bits set, less C / 1024 of the sum of
-    the absolute errors of all five.
+    The input is sampled on the raw array, so its scale follows the absolute errors of the
+    five bits and the LSB half with no count applied, while the DAC weighs each bit with
+    its count: at code C the error is the sum of the residuals `left` of the bits set and
+    half the LSB half's error, less C / 1024 of the raw array's total error.
     """
-    scale = sum(absolute.values())
+    scale = sum(absolute.values()) + lsb_half
     errors = []
     for pattern in range(32):
         code = pattern * 32 + 16
-        errors.append(sum(left[bit] for bit in BITS if code >> bit & 1) - code / 1024 * scale)
+        errors.append(sum(left[bit] for bit in BITS if code >> bit & 1) + lsb_half / 2 - code / 1024 * scale)
     return errors
 
 
@@ -209,11 +227,13 @@ def choose_counts(centres: dict[int, float], searched: dict[int, int]) -> dict[i
 
     Counts chosen one bit at a time leave each bit within 0.75 count of the bits below,
     but a residual at bit 5 is copied into every larger bit, so the top codes move by
-    several LSB. Among the counts near each bit's absolute error that keep every
-    estimated relative residual within RELATIVE_BOUND, we take those with the smallest
-    code error over the 32 MSB codes, and on a tie the ones nearest the searched counts.
+    several LSB. The same happens when the LSB half itself is light, so the errors are
+    first split between the MSB bits and the LSB half. Among the counts near each bit's
+    error that keep every estimated relative residual within RELATIVE_BOUND, we take
+    those with the smallest code error over the 32 MSB codes, and on a tie the ones
+    nearest the searched counts.
     """
-    absolute = absolute_errors(centres, searched)
+    absolute, lsb_half = split_errors(absolute_errors(centres, searched))
     choices = []
     for bit in BITS:
         # the searched counts are a candidate, so some choice always meets the bound
@@ -223,9 +243,9 @@ def choose_counts(centres: dict[int, float], searched: dict[int, int]) -> dict[i
     best, best_cost = dict(searched), None
     for candidate in itertools.product(*choices):
         counts = dict(zip(BITS, candidate))
-        left, relative = residuals(absolute, counts)
+        left, relative = residuals(absolute, counts, lsb_half)
         worst_relative = max(abs(relative[bit]) for bit in BITS)
-        worst_code = max(abs(error) for error in code_errors(left, absolute))
+        worst_code = max(abs(error) for error in code_errors(left, absolute, lsb_half))
         cost = (max(worst_relative, RELATIVE_BOUND), max(worst_code / CODE_SCALE, worst_relative / RELATIVE_SCALE),
                 sum(abs(counts[bit] - searched[bit]) for bit in BITS))
         if best_cost is None or cost < best_cost:

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 # bridge
-BRIDGE_CAP = 2.025        # capm side, as the schematic
+BRIDGE_CAP = 2.03         # capm side, as the schematic
 BRIDGE_GAP = 1.6          # between the two bottom plates
 BRIDGE_CUTS = 0.8         # a single top-plate cut in the middle, for the least met4
 

@@ -21,8 +21,9 @@ class ModelConverter:
     The decision is 1 when the plates end below the comparator's trip point.
     """
 
-    def __init__(self, errors=None, packet=PACKET_TT, offset=0.0, noise=0.0, seed=1):
+    def __init__(self, errors=None, packet=PACKET_TT, offset=0.0, noise=0.0, seed=1, lsb_half=0.0):
         self.errors = {bit: 0.0 for bit in BITS} | dict(errors or {})
+        self.lsb_half = lsb_half
         self.packet = packet
         self.offset = offset
         self.noise = noise
@@ -31,8 +32,9 @@ class ModelConverter:
         self.log = []
 
     def weight(self, index):
-        if index == 0:
-            return 1.0
+        # the LSB half (redundant unit and bits 0 to 4) carries lsb_half LSB in proportion
+        if index <= 5:
+            return (1.0 if index == 0 else 2.0 ** (index - 1)) * (1 + self.lsb_half / 32)
         bit = index - 1
         return 2.0 ** bit + self.errors.get(bit, 0.0)
 
@@ -189,6 +191,22 @@ def test_joint_counts_keep_the_top_codes():
             if name == "counts":
                 assert all(abs(r) * PACKET_TT <= 0.5 for r in model.residuals(counts).values())
     assert misses["searched"] >= 3 * max(misses["counts"], 4)
+
+
+@pytest.mark.parametrize("lsb_half, searched_codes", [(-0.2, 5), (0.3, 13)])
+def test_light_or_heavy_lsb_half_is_not_copied_up_the_chain(lsb_half, searched_codes):
+    # The searched counts double up the chain, and matching the MSB bits to them puts
+    # about 30 times the LSB half's error on code 960
+    ideal = [64 + 128 * k for k in range(8)]
+    model = ModelConverter(lsb_half=lsb_half, offset=0.7)
+    result = model.run()
+    assert abs(result.searched[9]) >= 6
+    codes = [convert(model, result.searched, code + 0.5) for code in ideal]
+    assert max(abs(c - i) for c, i in zip(codes, ideal)) == searched_codes
+    assert max(abs(count) for count in result.counts.values()) <= 2
+    codes = [convert(model, result.counts, code + 0.5) for code in ideal]
+    assert max(abs(c - i) for c, i in zip(codes, ideal)) <= 1
+    assert all(abs(residual) * PACKET_TT <= 0.5 for residual in model.residuals(result.counts).values())
 
 
 def test_search_order_does_not_change_the_result():
