@@ -547,3 +547,47 @@ has not been through a whole CI run. Starting the model, flow and drawn-leaf
 runs at a lower priority was tried and taken out again before any run: with eight or more
 normal-priority runs on the eight cores, a niced run gets about a tenth of a core and would
 pass its time-out.
+
+## LSB half, bridge and the choice of counts (this round)
+
+**The new LSB-side reset made the LSB half light.** The merged tree (the branches of the last
+round on main) stopped in the model bench at tt: one seed's bit 9 needed a count of 17. The
+plate capacitance matrix of the model's AC run showed why. The LSB-side node now carries 5.0 fF
+of capacitance that is not MIM, against 2.77 fF with the old switch, from the switched well and
+the plate-gated hold and lift devices. With the bridge drawn for the old node the LSB half weighs
+0.176 LSB less than bit 5 in the model at tt, against 0.054 LSB more before. The trim matches
+each MSB bit to the bits below it, so that error doubles up the chain, and because the input is
+still sampled on the raw array the trimmed DAC's full scale comes out short. In the model over
+40 fixed seeds at tt the worst DC code error after trim (offset removed) was 8.9 LSB, with two
+seeds failing in the search. This is the gain error that the branch version's trim runs showed
+on samples 1 to 3. The bridge side goes from 2.025 um to 2.03 um, which brings the model's
+LSB-half error to +0.03 LSB and the sampler bench's untrimmed bridge error to -0.065 LSB at tt
+(0.100 at ss_cold). A 5 nm step of the side moves the LSB half by about 0.15 LSB, so the side
+has to be set again whenever the LSB-side node changes.
+
+**The joint choice copied an LSB-half error into the MSB bits.** The comparator cannot tell an
+LSB half that is light by e from MSB bits that are each heavy by 2^(b-5) e, because both give
+the same flips. The joint choice of counts assumed an exact LSB half, so it trimmed the MSB bits
+down and the top codes moved by about 30 e. The bridge mismatches about as much as one MSB unit,
+so the likeliest split of the errors is the one that leaves the array's total error at zero, and
+`dansar/trim.py` now splits them that way before it picks the counts (`lsb_half_error`). In the
+model at tt over 40 seeds the worst DC code error after trim (offset removed) went from 2.37 to
+1.49 LSB with the new bridge, and from 8.9 LSB to four seeds over 2 LSB with the old one. The
+residual rows are unchanged by it, since the relative residual includes the LSB half's share.
+`tests/test_trim.py` has a light and a heavy LSB half (0.2 and 0.3 LSB) for which the searched
+counts give 5 and 13 LSB of code error and the chosen ones at most 1.
+
+**The search itself runs away past about 0.2 LSB of LSB-half error.** Each bit is searched with
+the rounded counts of the bits below it, and the rounding error doubles along with the LSB half's.
+In the behavioural model of `tests/test_trim.py` an LSB half 0.22 LSB light takes bit 9's search
+to 31 half counts and a count of 16, outside the pins. With the new bridge the nominal error is
+about 0.03 LSB and the bridge's own mismatch about 0.07 LSB sigma, so this sits near three sigma.
+It is not changed this round.
+
+**The sequencer's self-check assumed two sampling cycles.** After the merge the self-checking
+bench reported 1680 failures: its rules (`dansar/sequencer.py`) still switched to S1 in cycle 3,
+and the frames that the testbench cuts by cal_dir, cal_bit, cal_en and reset were cut a cycle
+late, so the bit-8 frame cut by cal_bit had already decided. The rules now switch in cycle 2
+with one sampling cycle, each cut comes a cycle earlier, and the short log case in `tests/cases`
+was taken again from the new testbench. The bench then reports 0 failures, the Icarus reset test
+0 unknown outputs and the flow 0 violations with slack 0.569 ns slow and 0.157 ns fast.
