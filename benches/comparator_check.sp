@@ -86,7 +86,7 @@ foreach max_step 50n 20p
   compose expected values 1 2 0 1 0 2 1 1 0 1 1 0 2
   compose strobed values 1 1 1 1 1 1 1 0 1 1 1 1 1
 
-  * Decisions, held through reset and the next rising edge
+  * Decisions, held through reset and up to the next strobe
   let errors = $errors_total
   let undecided = $undecided_total
   let decision = $decision_worst
@@ -105,17 +105,28 @@ foreach max_step 50n 20p
     meas tran diff_hold find out_diff at=$&t_hold
     if k lt cycles - 1
       meas tran diff_before find out_diff at=$&t_before
+      let t_held = t_before
     else
       let diff_before = diff_hold
+      let t_held = t_hold
     end
+
+    * Whole hold window too. The latch nodes reset a few nanoseconds after the
+    * rising edge, next to where the sequencer samples, and a held output can
+    * dip there and recover before t_hold.
+    let held_min = 0
+    let held_max = 0
+    meas tran held_min min out_diff from=$&t_valid to=$&t_held
+    meas tran held_max max out_diff from=$&t_valid to=$&t_held
+
     let sign = expected[k]
     if sign gt 1
       let sign = diff_valid gt 0
     end
     if sign gt 0
-      let good = (diff_valid gt valid_gap) * (diff_hold gt valid_gap) * (diff_before gt valid_gap)
+      let good = (diff_valid gt valid_gap) * (diff_hold gt valid_gap) * (diff_before gt valid_gap) * (held_min gt valid_gap)
     else
-      let good = (diff_valid lt -valid_gap) * (diff_hold lt -valid_gap) * (diff_before lt -valid_gap)
+      let good = (diff_valid lt -valid_gap) * (diff_hold lt -valid_gap) * (diff_before lt -valid_gap) * (held_max lt -valid_gap)
     end
     let errors = errors + (good lt 1)
 

@@ -78,19 +78,23 @@ XClatch_n latch_n vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5.02 ; 53 fF, latch time
 
 * Output latch
 * Both latch nodes are low in reset, which the NAND latch ignores. The
-* inverters keep its state-dependent load off the latch nodes.
+* inverters keep its state-dependent load off the latch nodes. The set and
+* clear devices sit at the ground end of the NMOS stacks. At the output end,
+* their rising edge in reset joined the held high output to a stack node left
+* below ground, and at ss, 85 C and 1.62 V under the converter's 50 ns step
+* limit that dip flipped the latch.
 XMset_p set_bar latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMset_n set_bar latch_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMclear_p clear_bar latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMclear_n clear_bar latch_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMoutp_p1 outp set_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMoutp_p2 outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMoutp_n1 outp set_bar outp_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMoutp_n2 outp_stack outn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutp_n1 outp outn outp_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, feedback at the output
+XMoutp_n2 outp_stack set_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, set at ground
 XMoutn_p1 outn clear_bar vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMoutn_p2 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMoutn_n1 outn clear_bar outn_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMoutn_n2 outn_stack outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMoutn_n1 outn outp outn_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, feedback at the output
+XMoutn_n2 outn_stack clear_bar vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, clear at ground
 
 * Wiring
 Cw_clk_bar clk_bar vssa 1f ; estimated wire load
