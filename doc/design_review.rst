@@ -331,3 +331,87 @@ were used to check the numbers.
      - cal_out takes the decision on a decision edge with cal_en high, also when the frame
        restarts on it, and resets to 0.
      - ``rtl/tb_sequencer.sv`` (decision and reset cases).
+
+Review of the LSB-side reset, ci_bias start-up, bridge size and split of errors
+-------------------------------------------------------------------------------
+
+The LSB-side reset switch with its switched well, the static start-up path of ci_bias, the
+bridge side set from the extracted plate capacitance and the joint choice of counts that splits
+the errors between the MSB bits and the LSB half were reviewed by a reviewer who had only the
+specification, the plan and the changes. Behavioural models of the trim and small device-level
+runs of the kit were used; whole-converter runs were not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - C-1
+     - The changed plan lets the joint choice pick among counts within about a count of each
+       estimated error, and with a 0.75-count bound that set can be empty (2.3 % of model
+       dies at a 0.45 LSB packet, 5 % at 0.37 LSB).
+     - high
+     - The procedure also offers the searched counts, whose estimated relative residuals are
+       the window centres less the counts (under 0.5 count) whatever the split, so a choice
+       always exists. A wider window (plus or minus 2) was not taken, because it multiplies
+       the candidates by seven and the model bench runs the choice 60 times a corner.
+     - ``test_residual_with_every_bit_wrong`` and the other cases of ``tests/test_trim.py``;
+       ``residual_weight_error`` on transistors.
+   * - C-2
+     - The bound of 0.75 count on the estimated residual plus a quarter count of window
+       quantisation lets a true residual reach 1.0 count, 0.55 LSB at a 0.55 LSB packet (13
+       of 400 model dies over 0.5 LSB, worst 0.535 LSB).
+     - high
+     - Open, as T-1. The packets are 0.39 to 0.46 LSB at the three corners, where 1.0 count is
+       0.46 LSB at most; the bound in LSB that the reviewer proposes (0.5 LSB over the packet,
+       less a quarter count) needs the packet, which the procedure does not measure yet.
+     - ``residual_weight_error`` and ``residual_weight_error_mismatch``; the listed misses at
+       a 0.55 LSB packet in ``tests/test_trim.py``.
+   * - C-3
+     - Each searched count is written before the next bit is searched, so an LSB-half error
+       doubles up the chain and bit 9's search leaves the pins (8 % of dies at -0.2 LSB and a
+       0.37 LSB packet; a search at 0.22 LSB light in the behavioural model of
+       ``tests/test_trim.py`` reaches a count of 16).
+     - medium
+     - Open. The bridge holds the nominal LSB-half error near 0.03 LSB (model, tt) and its
+       mismatch is about 0.07 LSB sigma. The reviewer's fix, searching with zero counts
+       written and choosing all five afterwards from the same reconstruction, changes the
+       order of DR-1 and is not built.
+     - A search that leaves the pins fails its trim run (``residual_weight_error`` and
+       ``dc_code_error`` not measured).
+   * - C-4
+     - The bridge side did not follow the stated rule: with CpL = 5.0 fF the rule gives
+       9.70 fF (about 2.05 um), not 9.50 fF.
+     - medium
+     - The rule leaves out the wiring coupling Cx between the MSB-side and LSB-side plates,
+       0.19 fF in the model's plate matrix of the extracted layout. The MIM part is now
+       (32 Cu + CpL) / 31 - Cx = 9.51 fF, which is the 2.03 um side, and the schematic says so.
+       At the capacitor corners the LSB half moves by about -0.04 and +0.07 LSB.
+     - Own row ``bridge_weight`` at the three corners (-0.065, 0.100 and -0.009 LSB at tt,
+       ss_cold and ff_hot, ``signoff sim`` of the sampler bench); ``dc_code_error`` at every
+       corner.
+   * - C-5
+     - The kit's cap_mim_m3_1 in ``libs.tech/ngspice`` draws 2.8 %·um over the square root of
+       the area, 1.42 % for a 2 um unit, six times the 0.22 % of the plan.
+     - medium
+     - No change. Sign-off and the model use the kit's combined models
+       (``libs.tech/combined``), whose MIM mismatch is 0.47 %·um (0.22 % for the unit), and
+       the fixed-seed samples draw from those.
+     - ``residual_weight_error_mismatch`` and ``dc_code_error_mismatch`` on the four samples.
+   * - C-6
+     - The start-up pull-up's two long PMOS couple vdda to ngate (53 to 88 fF), so a 40 mV
+       ripple edge puts about 3 fC on a node held only by the sense device.
+     - medium
+     - Not quantified in the review. The mid-scale runs put the 40 mV ripple on vdda with
+       cells firing in every conversion.
+     - ``ripple_mean_shift`` and ``ripple_rms_spread`` at the three corners.
+   * - C-7
+     - With an exact LSB half and one bit 0.3 LSB heavy, the joint choice leaves every count
+       at zero: 0.3 LSB on that bit and -0.3 LSB on each larger one, over the stretch row.
+     - low
+     - No change; the stretch row gates nothing.
+     - ``residual_weight_error`` (stretch row printed).

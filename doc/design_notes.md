@@ -591,3 +591,18 @@ late, so the bit-8 frame cut by cal_bit had already decided. The rules now switc
 with one sampling cycle, each cut comes a cycle earlier, and the short log case in `tests/cases`
 was taken again from the new testbench. The bench then reports 0 failures, the Icarus reset test
 0 unknown outputs and the flow 0 violations with slack 0.569 ns slow and 0.157 ns fast.
+
+**The comparator's output latch flipped after an equal-input decision.** At ss, 85 C and 1.62 V
+(a crossed corner) the comparator check made one wrong decision. It was not one of the small
+inputs: in the 0 mV cycle the output latch held the right state at the end of the decision and
+lost it just after the next rising edge, in the pass with the converter's 50 ns step limit. The
+set and clear devices sat at the output end of the NAND stacks, the set device's falling gate had
+left the stack node at -0.19 V, and its rising edge in reset (0 to 1.5 V within one 1 ns
+trapezoidal step) joined the held-high output to that node, which pulled it to 0.49 V and let
+the latch regenerate the wrong way. With 20 ps steps the same edge moves the output by under
+25 mV, so it is mostly the integration, but the converter runs with these settings. The set and
+clear devices now sit at the ground end of the stacks, with no size changed, and the check
+bench now holds the outputs apart over the whole hold window instead of at three instants. The
+comparator makes no wrong decision at the three corners and the five crossed ones (schematic),
+its noise (181, 151 and 226 uV), offset (4.44 mV at 3 sigma) and kick (0.042, 0.066 and
+0.064 LSB at tt, ss_cold and ff_hot) are as before, and its current moves by 0.5 nA.
