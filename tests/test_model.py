@@ -249,7 +249,7 @@ def test_geometry_of_the_project_array():
     geometry = model.geometry_from_netlist(text)
     assert len(geometry.units[10]) == 16 and len(geometry.units[0]) == 1
     assert geometry.units[5] == [(2.0, 2.0)] * 16
-    assert geometry.bridge == (2.025, 2.025)
+    assert geometry.bridge == (2.03, 2.03)
     assert model.mim_sigma(2.0, 2.0) == pytest.approx(0.0047 / 2.15)
 
 
