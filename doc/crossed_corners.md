@@ -16,39 +16,45 @@ CI. They are defined in `benches/crossed.toml`, and `make -j crossed` runs them 
 
 ## Results
 
-All figures are from the schematics (`signoff sim benches/crossed.toml BENCH --corner C
---samples 0`). The sampler and comparator benches ran on the blocks of this round's final
-drivers and comparator, and the start-up bench on the final ci_bias. The ci_packet figures
-come from runs made during this round with ci_drive's final window timer and ci_bias's final
-replica, from a configuration of the same corners that was not committed; they were not
-repeated on the merged tree.
+All figures are from `make -j 2 crossed` on the tree of this round (`signoff sim
+benches/crossed.toml BENCH --corner C --samples 0`): the sampler, CDAC, ci_drive and comparator
+as schematics, the bridge, ci-cell array and ci_bias as their extracted layouts where the bench
+lists them. The held start of ci_bias at ff_hot_low comes from one more run of
+`startup_held` at that corner.
 
 | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
-| release_order (ns) | at least 0.5 | 3.45 | 2.08 | 2.03 | 2.85 | 1.33 |
-| top_plate_reset (mV) | at most 1 | 0.006 | 0.0003 | 0.125 | 0.0006 | 0.199 |
-| bridge_weight (LSB) | within 1 | 0.04 | 0.48 | -0.08 | -0.13 | 0.07 |
-| lsb_plate_leak (LSB) | at most 0.1 | 0.004 | 0.018 | **0.245** | 0.045 | **0.172** |
-| comparator_decisions | 0 | **1** | 0 | 0 | 0 | 0 |
+| release_order (ns) | at least 0.5 | 3.48 | 1.96 | 2.03 | 2.82 | 1.33 |
+| top_plate_reset (mV) | at most 1 | 0.00003 | 0.00001 | 0.00015 | 0.00003 | 0.00018 |
+| bridge_weight (LSB) | within 1 | 0.055 | 0.003 | -0.030 | -0.056 | 0.094 |
+| lsb_plate_leak (LSB) | at most 0.1 | 0.003 | 0.001 | 0.023 | 0.002 | 0.012 |
+| lsb_plate_leak at 1.62 V (LSB) | at most 0.1 | 0.003 | 0.001 | 0.023 | 0.002 | 0.014 |
+| lsb_plate_reset_one_cycle (LSB) | at most 0.1 | 0.0004 | 0.0001 | 0.00002 | 0.0011 | 0.0001 |
+| comparator_decisions | 0 | 0 | 0 | 0 | 0 | 0 |
 | strobe_after_ci_gates (ns) | at least 3 | 6.17 | 3.72 | 3.73 | 4.20 | 5.12 |
 | comparator_noise (uV, estimate) | at most 400 | 200 | 175 | 232 | 167 | 203 |
-| bias_startup (us) | at most 20 | 7.0 | 3.2 | 5.0 | 4.0 | 6.3 |
-| ci_packet_size, P / N (LSB) | 0.37 to 0.55 | 0.439 / 0.439 | 0.486 / 0.487 | 0.424 / 0.424 | **0.552 / 0.553** | 0.406 / 0.407 |
-
-The bridge is sized on its extracted layout, so its schematic reads up to 0.48 LSB here.
+| bias_startup (us) | at most 20 | 7.1 | 3.4 | 5.1 | 4.2 | 6.6 |
+| ci_packet_size, P / N (LSB) | 0.37 to 0.55 | **0.333 / 0.335** | 0.476 / 0.480 | **0.010 / 0.009** | 0.484 / 0.486 | **0.361 / 0.364** |
+| ci_packet_step (count) | at most 0.25 | 0.075 | 0.048 | **1.42** | 0.101 | **0.257** |
 
 ## What failed
 
-- **LSB-side plate leakage at 85 C on fast process** (0.245 LSB at 1.62 V with low resistors
-  and capacitors, 0.172 LSB at 1.98 V with high ones). This is the leakage that already misses
-  the row at ff_hot and is listed in `signoff/pending`.
-- **One wrong comparator decision at ss, 85 C and 1.62 V.** The decision took 33 ns against
-  18 to 25 ns at the other crossed corners, and one of the four small-input decisions of the
-  comparator bench went the wrong way. It is listed in `signoff/pending` as
-  `crossed_comparator_ss_hot`; the comparator is not mended yet.
-- **The ci packet at slow process, -20 C and low resistors and capacitors** is 0.552 LSB,
-  0.002 LSB over the row's limit. The packet does not yet follow the MIM corner (the design
-  notes have the attempts), so the pairing of low capacitors with a slow, cold bias is the
-  worst case. It is listed as `crossed_ci_packet`.
+- **ci_bias found a stopped state at ff, 85 C and 1.62 V with low resistors and capacitors.**
+  The ci_packet bench starts from the operating point, and there the operating point settled
+  with vb at 0.027 V, so no cell fired (0.010 LSB). The held start of `startup_held` at the same
+  corner, released from the state with no current, runs in 5.4 us, so the static start-up path
+  starts a fully stopped core there, but the operating point found a low state that the bench's
+  10 us did not leave. Why the start-up path does not act in that state was not looked into. It
+  is listed in `signoff/pending` as
+  `crossed_ci_bias_stopped`; ci_bias is not mended yet.
+- **The unit packet falls below 0.37 LSB at ss, 85 C (0.333 LSB) and at ff, 85 C with high
+  resistors and capacitors (0.361 LSB), with a step of 0.257 count at the latter.** The drawn
+  array's packet is about 10 % below the schematic's at every corner, and the packet still
+  moves with temperature and the MIM corner. The earlier miss at ss, -20 C with low resistors and
+  capacitors (0.552 LSB) is gone (0.484 LSB). It is listed as `crossed_ci_packet`.
+- The earlier failures of the LSB-side plate leakage (0.245 and 0.172 LSB) and of the comparator
+  at ss_hot are mended (design notes). The comparator's miss was an equal-input decision lost by
+  the output latch in the reset after it, not a small-input decision.
 
-Nothing else stopped working.
+Nothing else stopped working. The converter benches (trim, mid-scale, kick) were not run at these
+corners.
