@@ -304,7 +304,8 @@ count there, so the step row keeps the bench's own settings.
 of met4-to-met3 fringe between the bridge plates. A single central via3 on a minimal met4
 pad halved it. The extracted bridge then read -0.55 LSB at tt against -0.001 LSB on the
 schematic, so the side went from 2.046 um to 2.025 um, which gives +0.022, +0.080 and
--0.136 LSB at tt, ss_cold and ff_hot (`signoff run signoff/bridge.toml`, extracted).
+-0.136 LSB at tt, ss_cold and ff_hot (`signoff run signoff/bridge.toml`, extracted). The
+LSB-side reset of a later round added about 1.4 fF to CpL, and the side became 2.03 um.
 
 **Array as one met3 plane with holes.** It broke Magic's wide-metal spacing and area rules
 (met3.3c/d, m3.6), and the upper half cell's island shorted to the plane. Each row now has its
@@ -477,8 +478,8 @@ too slowly at ss_cold). Widths of 0.42 and 0.6 um fall in narrow-width bins and 
 625 ns sampling phase of at most 0.0009 LSB, against 3.8 LSB with the old reset, and every
 sampler row holds at the three corners and the five crossed ones. The cost is 1.5 to 2 fF more
 non-MIM capacitance on the LSB-side node, which moves the untrimmed bridge error by +0.15 to
-+0.23 LSB (0.3 LSB of gain error at the outer inputs by DR-10's scaling, not yet run through
-the trim bench). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
++0.23 LSB. By DR-10's scaling that was 0.3 LSB of gain error at the outer inputs, but the trim
+bench later showed up to 8 LSB (next section). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
 with the one-cycle trim frame on `work/onecycle` it cuts about a seventh of every trim run, and
 both wait for the next CI run.
 
@@ -550,20 +551,29 @@ pass its time-out.
 
 ## LSB half, bridge and the choice of counts (this round)
 
-**The new LSB-side reset made the LSB half light.** The merged tree (the branches of the last
-round on main) stopped in the model bench at tt: one seed's bit 9 needed a count of 17. The
-plate capacitance matrix of the model's AC run showed why. The LSB-side node now carries 5.0 fF
-of capacitance that is not MIM, against 2.77 fF with the old switch, from the switched well and
-the plate-gated hold and lift devices. With the bridge drawn for the old node the LSB half weighs
-0.176 LSB less than bit 5 in the model at tt, against 0.054 LSB more before. The trim matches
-each MSB bit to the bits below it, so that error doubles up the chain, and because the input is
-still sampled on the raw array the trimmed DAC's full scale comes out short. In the model over
-40 fixed seeds at tt the worst DC code error after trim (offset removed) was 8.9 LSB, with two
-seeds failing in the search. This is the gain error that the branch version's trim runs showed
-on samples 1 to 3. The bridge side goes from 2.025 um to 2.03 um, which brings the model's
-LSB-half error to +0.03 LSB and the sampler bench's untrimmed bridge error to -0.065 LSB at tt
-(0.100 at ss_cold). A 5 nm step of the side moves the LSB half by about 0.15 LSB, so the side
-has to be set again whenever the LSB-side node changes.
+**The new LSB-side reset made the LSB half light.** The branch version's trim runs at tt and on
+the four samples pointed at the new LSB-side reset or the one-cycle frame. Frames of every bit at
+cal_count 0, run in a scratch session on those runs' own netlists, read each bit's error against
+the bits below it: +0.18 LSB for every bit at tt, and 0.10 to 0.41 LSB on sample 2, with
+ordinary MIM scatter. The same error on every bit is an LSB half that is light, and no node of
+the reset followed a different path on the samples. The sampler alone, in hold with the LSB-side
+plate stepped to the levels of a frame, takes 3.99 fF falling and 2.92 fF rising against 1.47 fF
+and 2.58 fF with the old switch: the gates of the well pull-down and the vmax hold invert when
+the plate falls, and the 3 um switch adds its junction. The model's plate matrix of the merged
+tree gives 5.0 fF of non-MIM capacitance on the LSB-side node against 2.77 fF, and an LSB half
+0.176 LSB light at tt against 0.054 LSB heavy before; its bench stopped at tt when one seed's
+bit 9 needed a count of 17. The trim matches every MSB bit to the bits below it, so once bit 5's
+centre passes half a count the counts run away (0, 1, 2, 3 and 7 on samples 2 and 3, which is why
+those two converted to nearly the same codes), and because the input is still sampled on the raw
+array the trimmed DAC's full scale comes out short by up to 8 LSB. The bridge side goes from
+2.025 um to 2.03 um. Bit 5 against the LSB half then reads +0.017 LSB at tt and -0.067 to
++0.182 LSB on the samples in the same scratch session, the model's LSB-half error is +0.03 LSB,
+and the sampler bench's untrimmed bridge error is -0.065, 0.100 and -0.009 LSB at tt, ss_cold and
+ff_hot. With the old choice of counts the trim runs of that tree (`signoff sim` at tt with its
+four samples) gave DC code errors of 1, 1, 3, 2 and 2 LSB and residuals of up to 0.485 LSB. A
+5 nm step of the side moves the LSB half by about 0.15 LSB, so the side has to be set again
+whenever the LSB-side node changes. Note that `Session.at` reads each plate to about 10 uV, so
+the scratch session read the P - N difference as one vector.
 
 **The joint choice copied an LSB-half error into the MSB bits.** The comparator cannot tell an
 LSB half that is light by e from MSB bits that are each heavy by 2^(b-5) e, because both give
@@ -606,3 +616,21 @@ bench now holds the outputs apart over the whole hold window instead of at three
 comparator makes no wrong decision at the three corners and the five crossed ones (schematic),
 its noise (181, 151 and 226 uV), offset (4.44 mV at 3 sigma) and kick (0.042, 0.066 and
 0.064 LSB at tt, ss_cold and ff_hot) are as before, and its current moves by 0.5 nA.
+
+**ci_bias has a low state at a crossed corner.** At ff, 85 C and 1.62 V with low resistors
+and capacitors (`benches/crossed.toml`, ff_hot_low) the ci_packet bench, which starts from the
+operating point, found vb at 0.027 V and a unit packet of 0.010 LSB. The held start
+(`startup_held`) at the same corner runs in 5.4 us, so the static start-up path starts a core
+released from zero current, but the operating point there is a low state that the bench's
+10 us does not leave. It is listed in `signoff/pending` and not mended yet. At the same crossed
+corners the unit packet of the drawn array is 0.333 LSB at ss, 85 C and 0.361 LSB at ff, 85 C
+with high resistors and capacitors, under the 0.37 LSB row.
+
+**CI time with every trim run alive.** With the static start-up every one of the seven trim runs
+goes on to its DC conversions (about 185 us each, 68 to 70 minutes a run in the signoff sim of
+this round at tt with its four samples, five runs on the machine), and with the three mid-scale
+runs (about 92 us each) that makes ten long runs for eight cores. With one run a core, signoff
+starts the trim runs first and the third mid-scale run only when a trim run ends, which puts
+its end past two hours whatever else is done. `.ci/run` now runs the converter's configuration
+with two more runs than cores, so all ten long runs start within the first quarter hour and share
+the machine.
