@@ -479,7 +479,7 @@ too slowly at ss_cold). Widths of 0.42 and 0.6 um fall in narrow-width bins and 
 sampler row holds at the three corners and the five crossed ones. The cost is 1.5 to 2 fF more
 non-MIM capacitance on the LSB-side node, which moves the untrimmed bridge error by +0.15 to
 +0.23 LSB. By DR-10's scaling that was 0.3 LSB of gain error at the outer inputs, but the trim
-bench later showed up to 8 LSB (next section). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
+bench later showed up to 8 LSB ("LSB half, bridge and the choice of counts" below). It is on the branch `work/lsb`, with a row for the one-cycle residue; together
 with the one-cycle trim frame on `work/onecycle` it cuts about a seventh of every trim run, and
 both wait for the next CI run.
 
