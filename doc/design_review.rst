@@ -210,10 +210,11 @@ and by short whole-converter transients at tt.
      - medium
      - Open in part. An RC timer of res_high_po and MIM ends the activation window, so the
        bias resistor drops out of the packet; the replica source is shaped against
-       temperature and a cascode takes out most of the supply. The unit packet is 0.476,
-       0.432 and 0.540 LSB at tt, ss_cold and ff_hot, but it still moves with the MIM
-       corner (0.552 LSB at ss, -20 C with low resistors and capacitors). A loop in
-       ci_bias shows no overshoot to a small step at the three corners.
+       temperature and a cascode takes out most of the supply. On the redrawn, extracted
+       array the unit packet is 0.422, 0.394 and 0.461 LSB at tt, ss_cold and ff_hot, but it
+       still moves with temperature and the MIM corner (0.333 LSB at ss, 85 C and 0.361 LSB
+       at ff, 85 C with high resistors and capacitors, crossed corners). A loop in ci_bias
+       shows no overshoot to a small step at the three corners.
      - Own rows ``ci_packet_size`` and ``ci_packet_size_n`` at the three corners, the
        crossed corners (``doc/crossed_corners.md``), own row ``ci_bias_loop_step``; the
        held-trim check waits for the model.

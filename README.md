@@ -35,9 +35,9 @@ estimated wire loads.
 
 | Drawn leaf | Area | Picture |
 |---|---|---|
-| ci_array | 45.0 um x 54.5 um | `doc/layout_ci_array.png` |
+| ci_array | 52.6 um x 62.9 um | `doc/layout_ci_array.png` |
 | ci_bias | 121.5 um x 154.2 um | `doc/layout_ci_bias.png` |
-| bridge | 6.21 um x 4.42 um | `doc/layout_bridge.png` |
+| bridge | 6.22 um x 4.43 um | `doc/layout_bridge.png` |
 
 ## Results
 

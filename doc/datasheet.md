@@ -77,10 +77,12 @@ In production:
    directions, so their mean is free of it. Every larger bit is measured against the smaller
    ones as already trimmed.
 3. Choose the five counts together from the five flip centres, so that a residual of a small bit
-   does not grow up the chain, and write them. The procedure fails with the bit named if a count
-   falls outside -16 to 15 or a search reaches the end of cal_count.
+   does not grow up the chain, and write them. The flips cannot tell an LSB half that is light
+   from MSB bits that are all heavy in proportion, so the errors are first split between the two
+   in the likeliest way, which leaves the array's total error at zero. The procedure fails with
+   the bit named if a count falls outside -16 to 15 or a search reaches the end of cal_count.
 
-A trim takes about 45 measurements of 4 or 5 clock cycles, about 0.12 ms on silicon. The chip
+A trim takes about 45 measurements of 3 to 6 clock cycles, about 0.1 ms on silicon. The chip
 holds the counts on the trim pins; a silicon-proven fuse map for them is later work.
 
 ## Offsets taken before trim
@@ -201,6 +203,6 @@ own (zero DRC errors, LVS match, extracted netlist simulated).
 
 | Block | Area | Picture |
 |---|---|---|
-| ci-cell array, both banks | 45.0 um x 54.5 um | ![ci_array](layout_ci_array.png) |
-| ci_bias | 108.7 um x 148.4 um | ![ci_bias](layout_ci_bias.png) |
-| bridge | 6.21 um x 4.42 um | ![bridge](layout_bridge.png) |
+| ci-cell array, both banks | 52.6 um x 62.9 um | ![ci_array](layout_ci_array.png) |
+| ci_bias | 121.5 um x 154.2 um | ![ci_bias](layout_ci_bias.png) |
+| bridge | 6.22 um x 4.43 um | ![bridge](layout_bridge.png) |
