@@ -634,3 +634,13 @@ starts the trim runs first and the third mid-scale run only when a trim run ends
 its end past two hours whatever else is done. `.ci/run` now runs the converter's configuration
 with two more runs than cores, so all ten long runs start within the first quarter hour and share
 the machine.
+
+**The ripple rows see firing cells for the first time, and miss at ff_hot.** On main the mid-scale
+runs settled with ci_bias stopped (4.0 uA at tt against 5.7 uA with the bias alive), so their
+ripple rows read 0 and 0 without a single cell firing. With the static start-up the bias runs
+in every mid-scale run (6.75, 5.69 and 12.0 uA at tt, ss_cold and ff_hot in the CI run of this
+round), the counts of plus and minus 8 fire in every conversion, and the eight rippled codes
+spread: 515 to 516 at tt and ss_cold (shift 0.25 LSB, spread 0.66 LSB) and 515 to 517 at ff_hot
+(quiet 516, shift 0.25 LSB, spread 0.83 LSB against 0.7). Which block turns the 40 mV ripple
+into about a code of movement at ff_hot (the packets through vb, the comparator or the
+reference) has not been looked into yet.
