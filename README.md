@@ -42,74 +42,59 @@ estimated wire loads.
 ## Results
 
 These figures come from the CI run of this round (`bash .ci/run` in a fresh clone with an
-empty HOME on commit 60b8b28, `signoff run` on every configuration); the transistor figures
-repeat those of the two CI runs before it, whose circuits were the same. In `signoff/dansar.toml` the bridge, ci_bias and the ci-cell
-array are their extracted layouts, and the sampler, CDAC, ci_drive and comparator are
-schematics with estimated wire loads. The model's figures come from its bench in the same run
-(block parameters from the same netlists at each corner), and the
+empty HOME on commit 8167be0, `signoff run` on every configuration). In `signoff/dansar.toml`
+the bridge, ci_bias and the ci-cell array are their extracted layouts, and the sampler, CDAC,
+ci_drive and comparator are schematics with estimated wire loads. The model's figures come from
+its bench in the same run (block parameters from the same netlists at each corner), and the
 logic's from their benches at tt. The last column gives the bench that made the figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs | at most 2 LSB | 2 LSB (CI run) | not measured | not measured | trim |
-| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB, every count 0 (CI run) | not measured | not measured | trim |
-| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | samples 1, 2 not measured; samples 3 and 4 0.100 and 0.347 LSB (CI run) | | | trim |
-| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | samples 1, 2 not measured; samples 3 and 4 2 and 1 LSB (CI run) | | | trim |
-| Comparator offset taken before trim (offset search) | reported | 5.5 half counts | not measured | not measured | trim |
-| Mean code shift with supply ripple | at most 1 LSB | 0 | 0 | 0 | midscale |
-| Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | midscale |
+| DC code error after trim, 8 inputs | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | trim |
+| Residual weight error after trim | at most 0.5 LSB (0.25 stretch) | 0.037 LSB | 0.128 LSB | 0.060 LSB | trim |
+| Residual weight error, 4 mismatch samples at tt | at most 0.5 LSB | 0.238, 0.265, 0.192, 0.174 LSB | | | trim |
+| DC code error, 4 mismatch samples at tt | at most 2 LSB (own row) | 1, 2, 2, 1 LSB | | | trim |
+| Comparator offset taken before trim (offset search) | reported | 4.5 half counts | 4.5 half counts | 4.5 half counts | trim |
+| Mean code shift with supply ripple | at most 1 LSB | 0.25 | 0.25 | 0.25 | midscale |
+| Rms code spread with supply ripple | at most 0.7 LSB | 0.66 | 0.66 | 0.83 (unmet) | midscale |
 | Dithered mean shift and rms change, two halves | at most 1 and 0.7 LSB (own rows) | not run in CI (make dither) | | | dither |
-| Analog supply plus reference current | at most 10 uA at tt | 4.0 uA | 3.5 uA | 9.0 uA (not judged) | midscale |
+| Analog supply plus reference current | at most 10 uA at tt | 6.7 uA | 5.7 uA | 12.0 uA (not judged) | midscale |
 | Comparator input-referred noise (estimate from .noise) | at most 400 uV | 181 uV | 151 uV | 225 uV | comparator_noise |
 | Comparator offset, 3 sigma of 20 samples | at most 6.3 mV (own row) | 4.44 mV | | | comparator_offset |
-| Plate kick in bit-9 trim frames | at most 0.1 LSB (own row) | 0.037 | 0.073 | 0.038 | kick (signoff sim of this tree) |
-| Bias start-up after the supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | startup |
-| Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.378 | 0.356 (unmet) | 0.430 | ci_packet |
-| Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.78 (unmet) | 0.78 (unmet) | 0.66 (unmet) | ci_packet |
-| P and N packets of 15 counts apart, 4 mismatch samples at tt | at most 0.1 LSB (own row) | 0.010 to 0.170 (sample 4 unmet, landing run) | | | ci_packet |
-| Bridge weight error, untrimmed | within 1 LSB (own row) | -0.08 | 0.09 | -0.09 | sampler |
-| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.03 | 0.03 | 0.26 (unmet) | sampler |
-| SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.42 dB | 59.87 dB | 58.49 dB | model |
-| SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.47 dB | 72.10 dB | 71.47 dB | model |
-| SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.17 dB | 59.78, 71.38 dB | 58.55, 71.11 dB | model |
-| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.486 | 0.446 | 0.533 (unmet) | model |
+| Plate kick in bit-9 trim frames | at most 0.1 LSB (own row) | 0.034 | 0.056 | 0.056 | kick |
+| Bias start-up after the supply ramp; held start | at most 20 us | 3.8; 4.8 us | 4.4; 3.6 us | 3.9; 5.6 us | startup, startup_held |
+| Unit ci packet (P), own LSB of the corner | 0.37 to 0.55 LSB (own row) | 0.422 | 0.394 | 0.461 | ci_packet |
+| Packet step from 15 to 16 counts | within 0.25 count (own row) | 0.054 | 0.038 | 0.348 (unmet) | ci_packet |
+| P and N packets of 15 counts apart, 4 mismatch samples at tt | at most 0.1 LSB (own row) | 0.013, 0.0004, 0.012, 0.151 (sample 4 unmet) | | | ci_packet |
+| Bridge weight error, untrimmed | within 1 LSB (own row) | -0.065 | 0.100 | -0.009 | sampler |
+| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB (own row) | 0.004 | 0.001 | 0.017 (0.023 at 1.62 V) | sampler |
+| SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.40 dB | 59.86 dB | 58.75 dB | model |
+| SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.20 dB | 73.46 dB | 72.87 dB | model |
+| SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.06 dB | 59.78, 71.14 dB | 58.66, 71.31 dB | model |
+| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.395 | 0.359 | 0.416 | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | sequencer (RTL, Icarus) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | reset_x (RTL, Icarus) |
-| Flow violations; worst slack at the slow and fast corners, 5 % derate | 0; at least 0 ns | 0; 0.533 and 0.138 ns | | | flow (routed sky130hd layout, OpenRCX) |
+| Flow violations; worst slack at the slow and fast corners, 5 % derate | 0; at least 0 ns | 0; 0.569 and 0.157 ns | | | flow (routed sky130hd layout, OpenRCX) |
 
-In the CI run the tt trim run took 113.0 minutes for 213.3 us of simulated time, with an offset
-of 1.45 LSB taken before
-trim. The trim bench could not trim at
-ss_cold, ff_hot and on mismatch samples 1 and 2: there the
-ci bias settles in its zero-current state in the converter session, no cell fires, and the
-offset search runs to the end of cal_count (`doc/design_notes.md`, "Open after this round").
-The trim bench now reads vb after its 2 us settle and stops there with `ci bias stopped`
-when vb is under 0.1 V (0.009 to 0.029 V in those runs, 0.24 to 0.41 V in running ones), so
-those four runs end in about a minute instead of 22.
-A static start-up path that starts ci_bias with its supply held up is drawn and passes its
-configuration on the branch `static-startup`; with it every trim run goes on to its DC
-conversions, and the CI run then outgrows its 120 minutes, so it waits for a cheaper trim
-bench (`doc/design_notes.md`, "Start-up, array parasitics and CI time").
-The same may hold in the mid-scale runs, whose supply current at tt (4.0 uA) is below
-the 5.7 uA of a run with the bias alive, so the ripple rows are not yet evidence of firing
-cells. The extracted ci-cell array gives a smaller packet and a step error of 0.78 count
-against 0.04 on the schematic, mostly because its gate lines couple into its node lines; a
-shielded redraw on the branch `work/array` brings both back except the step at ff_hot
-(`doc/design_notes.md`).
-
-The offset taken before trim is the flip of the offset search (cal_bit = 7), printed by
-the trim bench in half counts (`offset_half_counts`) and in input LSB (`offset_lsb`). It
-contains the comparator's own offset and any systematic charge of the trim frame; the codes
-of a conversion carry it in full. Unmet rows, and every part that is not built yet, are
-listed in `signoff/pending`. The block benches at crossed corners are in
-`doc/crossed_corners.md`.
+Every trim run of this round trims and converts: ci_bias now has a static start-up path, so it
+starts in the converter decks with the supply already up, where before it stayed stopped at
+ss_cold, ff_hot and on samples 1 and 2. The bridge was resized for the new LSB-side reset and the
+trim procedure now splits the weight errors between the MSB bits and the LSB half before it
+chooses the counts (`doc/design_notes.md`, "LSB half, bridge and the choice of counts"). The
+same start-up makes the ci-cells fire in the mid-scale runs for the first time, and with them the
+rippled codes spread by 0.83 LSB at ff_hot. The offset taken before trim is the flip of the
+offset search (cal_bit = 7), printed by the trim bench in half counts (`offset_half_counts`) and
+in input LSB (`offset_lsb`). It contains the comparator's own offset and any systematic charge
+of the trim frame, and the codes of a conversion carry it in full. Unmet rows, and every part
+that is not built yet, are listed in `signoff/pending`. The block benches at crossed corners are
+in `doc/crossed_corners.md`.
 
 ## Running it
 
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make deps demo    # builds the sequencer and converts three inputs at tt on the schematic, in about 5 to 9 minutes
+make deps demo    # builds the sequencer and converts three inputs at tt on the schematic, in 5 to 13 minutes
 make deps test    # unit tests and the sequencer testbench
 ```
 
@@ -131,39 +116,31 @@ the pending list.
 ## Bench run times
 
 Wall-clock times of one run each, from the CI run of this round (`bash .ci/run` in a fresh
-clone with an empty HOME on commit 60b8b28, on this project's machine: 8 cores
-of an Intel Xeon at 2.0 GHz, `signoff run -j 8`, every ngspice run on one thread). They are
-recorded figures, not timed tests.
+clone with an empty HOME on commit 8167be0, on this project's machine: 8 cores of an Intel Xeon
+at 2.0 GHz, `signoff run -j 10`, every ngspice run on one thread). They are recorded figures,
+not timed tests.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | 111.6, 113.0 and 115.4 minutes at tt and on samples 4 and 3; 22 to 23.5 minutes where the offset search failed | 7 (three corners, four mismatch samples) |
-| midscale | 55.3 to 56.5 minutes | 3 |
-| ci_packet | 24.2 to 28.9 minutes | 7 (three corners, four mismatch samples) |
-| flow | 8.9 minutes (two threads) | 1 |
-| model | 4.8 to 5.9 minutes (two ngspice runs at a time) | 3 |
-| bias_loop | 5.3 to 5.6 minutes | 3 |
-| kick | 3.3 to 3.6 minutes | 3 |
-| comparator_check | 2.4 to 2.7 minutes | 3 |
-| sampler | 0.8 to 1.2 minutes | 4 |
-| startup, comparator_noise, comparator_offset, sequencer, reset_x | under 30 s | 3, 3, 20, 1, 1 |
+| trim | 85.9 to 88.8 minutes (181 to 188 us simulated) | 7 (three corners, four mismatch samples) |
+| midscale | 49.3 to 49.5 minutes | 3 |
+| flow | 13.1 minutes (two threads) | 1 |
+| model | 4.6 to 4.8 minutes (two ngspice runs at a time) | 3 |
+| ci_packet | 3.4 to 4.2 minutes | 7 (three corners, four mismatch samples) |
+| comparator_check | 3.6 minutes | 3 |
+| bias_loop | 3.2 to 3.5 minutes | 3 |
+| kick | 2.7 to 2.9 minutes | 3 |
+| sampler | 1.4 to 1.6 minutes | 4 |
+| startup, startup_held, comparator_noise, comparator_offset, sequencer, reset_x | under 30 s | 3, 3, 3, 20, 1, 1 |
 
-The whole CI run took 121.0 minutes (839 CPU-minutes): 1.3 minutes to build and test, 115.5
-minutes for the converter's sign-off with the drawn leaves' configurations beside it, and 4.1
-minutes for its two planted faults. That is over the CI's limit of 120 minutes. The trim and
-mid-scale runs simulate the whole converter, about 213 us and 92 us, at 20 to 35 s of CPU a
-simulated microsecond with the extracted core and the machine full. The longest run misses the
-plan's 15 minutes by more than seven times, and the sum of all runs (about 850 minutes of
-one-thread runs) misses its 180 CPU-minutes.
-
-After that run, two changes went in that were not run as a whole CI run: the trim bench
-stops after its 2 us settle when the ci bias has not started (the four runs that failed in
-their offset search after 22 to 23.5 minutes end in about a minute, checked with `signoff sim`
-at tt with its four samples, at ss_cold and at ff_hot), and each bench's
-`minutes` was raised to three times its time above where it was less (trim 330, midscale 170,
-model 20, flow 30). The first frees four of the eight slots about 21 minutes earlier, so the
-mid-scale and ci_packet runs end sooner and the three trim runs share the machine with fewer
-runs for their last part. The dithered ripple rows run outside CI (`make dither`).
+The whole CI run took 96.0 minutes and 695 CPU-minutes. The converter's sign-off ran ten
+simulations at a time on the eight cores, so that its seven trim runs and three mid-scale runs,
+the long ones, all start at once; its two planted faults took 2.3 minutes after them. The trim
+and mid-scale runs simulate the whole converter at about 28 s (trim) and 32 s (mid-scale) of
+wall time a simulated microsecond with the machine full. The longest run misses the plan's
+15 minutes by about six times, and the sum of all runs misses its 180 CPU-minutes by nearly
+four times (`signoff/pending`, ci_time_budget). The dithered ripple rows run outside CI
+(`make dither`).
 
 ## Pins
 

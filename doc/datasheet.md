@@ -20,9 +20,8 @@ Every figure below names its corner and the run that made it, and says what was 
 | model | the Python model of the converter (`dansar/model.py`), with parameters from block runs at the same corner |
 | RTL, routed layout | the sequencer in Icarus, and its layout from the stock OpenROAD flow with OpenRCX parasitics |
 
-Run A is `bash .ci/run` in a fresh clone with an empty HOME on commit 60b8b28 (2026-12-20,
-8-core 2.0 GHz Xeon). Later commits change no circuit, and the trim bench only in where it stops
-when the ci bias has not started. Corners
+Run A is `bash .ci/run` in a fresh clone with an empty HOME on commit 8167be0 (2026-12-21,
+8-core 2.0 GHz Xeon). Later commits change no circuit or bench. Corners
 are tt (typical, 27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V) and ff_hot (fast, 85 C, 1.98 V);
 mismatch samples 1 to 4 are the kit's fixed mismatch draws at tt.
 
@@ -94,36 +93,37 @@ removes it from the bit weights but not from the codes: a conversion carries it 
 trim bench therefore prints the DC code error both as measured (the row) and with this offset
 taken out.
 
-| Figure | tt | Sample 3 | Sample 4 | Source, run |
-|---|---|---|---|---|
-| Offset taken before trim | 5.5 half counts, 1.45 LSB | 5.5 half counts, 1.51 LSB | 3.5 half counts, 1.09 LSB | schematic + extracted core, run A |
-| Comparator offset alone, 3 sigma of 20 samples | 4.44 mV | | | schematic, run A (comparator_offset) |
+| Figure | tt | ss_cold | ff_hot | Samples 1 to 4 | Source, run |
+|---|---|---|---|---|---|
+| Offset taken before trim, half counts | 4.5 | 4.5 | 4.5 | 1.5, -1.5, -2.5, 4.5 | schematic + extracted core, run A |
+| Comparator offset alone, 3 sigma of 20 samples | 4.44 mV | | | | schematic, run A (comparator_offset) |
 
 ## Electrical characteristics
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| DC code error after trim, 8 inputs at the centres of codes 64 + 128k | at most 2 LSB | 2 LSB | not measured | not measured | schematic + extracted core, run A |
-| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB | not measured | not measured | schematic + extracted core, run A |
-| Residual weight error, mismatch samples 3 and 4 | at most 0.5 LSB | 0.100, 0.347 LSB | | | schematic + extracted core, run A |
-| DC code error, mismatch samples 3 and 4 | at most 2 LSB | 2, 1 LSB | | | schematic + extracted core, run A |
-| Mean code shift with 40 mV supply ripple, trim counts of ±8 | at most 1 LSB | 0 | 0 | 0 | schematic + extracted core, run A |
-| Rms code spread with supply ripple | at most 0.7 LSB | 0 | 0 | 0 | schematic + extracted core, run A |
-| Analog supply plus reference current | at most 10 uA at tt | 4.0 uA | | | schematic + extracted core, run A |
+| DC code error after trim, 8 inputs at the centres of codes 64 + 128k | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic + extracted core, run A |
+| Residual weight error after trim | at most 0.5 LSB | 0.037 LSB | 0.128 LSB | 0.060 LSB | schematic + extracted core, run A |
+| Residual weight error, mismatch samples 1 to 4 | at most 0.5 LSB | 0.238, 0.265, 0.192, 0.174 LSB | | | schematic + extracted core, run A |
+| DC code error, mismatch samples 1 to 4 | at most 2 LSB | 1, 2, 2, 1 LSB | | | schematic + extracted core, run A |
+| Mean code shift with 40 mV supply ripple, trim counts of ±8 | at most 1 LSB | 0.25 | 0.25 | 0.25 | schematic + extracted core, run A |
+| Rms code spread with supply ripple | at most 0.7 LSB | 0.66 | 0.66 | 0.83 | schematic + extracted core, run A |
+| Analog supply plus reference current | at most 10 uA at tt | 6.7 uA | 5.7 uA | 12.0 uA | schematic + extracted core, run A |
 | Comparator input-referred noise, estimate from .noise | at most 400 uV | 181 uV | 151 uV | 225 uV | schematic, run A |
-| Bias start-up after a 10 us supply ramp | at most 20 us | 3.6 us | 4.3 us | 3.7 us | schematic + extracted ci_bias, run A |
-| Plate kick in bit-9 trim frames | at most 0.1 LSB | 0.037 | 0.073 | 0.038 | schematic + extracted core, run A |
-| Unit ci packet, P side, in the corner's own LSB | 0.37 to 0.55 LSB | 0.378 | 0.356 | 0.430 | schematic + extracted core, run A |
-| Packet step from 15 to 16 counts | within 0.25 count | 0.78 | 0.78 | 0.66 | schematic + extracted core, run A |
-| P and N packets of 15 counts apart, samples 1 to 4 | at most 0.1 LSB | 0.042, 0.010, 0.084, 0.170 | | | schematic + extracted core, run A |
-| Bridge weight error, untrimmed | within 1 LSB | -0.08 | 0.09 | -0.09 | schematic + extracted bridge, run A |
-| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB | 0.034 | 0.028 | 0.255 | schematic, run A |
+| Bias start-up after a 10 us supply ramp | at most 20 us | 3.8 us | 4.4 us | 3.9 us | schematic + extracted ci_bias, run A |
+| Bias start-up with the supply held up | at most 20 us | 4.8 us | 3.6 us | 5.6 us | schematic + extracted ci_bias, run A |
+| Plate kick in bit-9 trim frames | at most 0.1 LSB | 0.034 | 0.056 | 0.056 | schematic + extracted core, run A |
+| Unit ci packet, P side, in the corner's own LSB | 0.37 to 0.55 LSB | 0.422 | 0.394 | 0.461 | schematic + extracted core, run A |
+| Packet step from 15 to 16 counts | within 0.25 count | 0.054 | 0.038 | 0.348 | schematic + extracted core, run A |
+| P and N packets of 15 counts apart, samples 1 to 4 | at most 0.1 LSB | 0.013, 0.0004, 0.012, 0.151 | | | schematic + extracted core, run A |
+| Bridge weight error, untrimmed | within 1 LSB | -0.065 | 0.100 | -0.009 | schematic + extracted bridge, run A |
+| LSB-side plate droop over 5 us at code 960 | at most 0.1 LSB | 0.004 | 0.001 | 0.017 (0.023 at 1.62 V) | schematic, run A |
 
 
 ![Residual of each trimmed bit](residuals.png)
 
-The residual of each trimmed bit after trim, at tt and on mismatch samples 3 and 4 (the trim
-runs that finished in run A), schematic + extracted core.
+The residual of each trimmed bit after trim, at the three corners and on the four mismatch
+samples, schematic + extracted core, run A.
 
 ![Unit packet at the three corners](packet.png)
 
@@ -145,11 +145,11 @@ block runs at each corner, trims 20 fixed mismatch seeds and converts a coherent
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| SNDR after trim, worst of 20 seeds | at least 57 dB | 59.42 dB | 59.87 dB | 58.49 dB | model, run A |
-| SFDR after trim, worst of 20 seeds | at least 66 dB (72 dB stretch) | 73.47 dB | 72.10 dB | 71.47 dB | model, run A |
-| SNDR untrimmed, same seeds | reported | 59.31 dB | 59.78 dB | 58.55 dB | model, run A |
-| SFDR untrimmed, same seeds | reported | 71.17 dB | 71.38 dB | 71.11 dB | model, run A |
-| Residual after a trim with noise on, majority of three decisions | at most 0.5 LSB | 0.486 LSB | 0.446 LSB | 0.533 LSB | model, run A |
+| SNDR after trim, worst of 20 seeds | at least 57 dB | 59.40 dB | 59.86 dB | 58.75 dB | model, run A |
+| SFDR after trim, worst of 20 seeds | at least 66 dB (72 dB stretch) | 73.20 dB | 73.46 dB | 72.87 dB | model, run A |
+| SNDR untrimmed, same seeds | reported | 59.31 dB | 59.78 dB | 58.66 dB | model, run A |
+| SFDR untrimmed, same seeds | reported | 71.06 dB | 71.14 dB | 71.31 dB | model, run A |
+| Residual after a trim with noise on, majority of three decisions | at most 0.5 LSB | 0.395 LSB | 0.359 LSB | 0.416 LSB | model, run A |
 | Comparator noise used, estimate from .noise | | 181 uV | 151 uV | 225 uV | schematic, run A |
 
 The SNDR is set by noise, not by the bit weights: the comparator's 150 to 225 uV and the
@@ -159,13 +159,14 @@ a 4.06 % sigma, both design values rather than block runs.
 
 A trim taken at 27 C and 1.8 V and then held at -20 C, 85 C, 1.62 V and 1.98 V, with packets
 from block runs at those points, left a worst residual of 0.357 LSB, SNDR 59.13 dB and SFDR
-72.58 dB over the 20 seeds (`make model-held`, tt netlists, model).
+72.58 dB over the 20 seeds (`make model-held` on the tt netlists of the round before this one,
+model); it was not run again on this round's tree.
 
 ![Spectrum of the worst seed](spectrum.png)
 
-The spectrum of the seed with the lowest SNDR after trim (seed 14 at ff_hot), before and after
-trim, model, run A. The SNDR is set by noise: on this seed the trim lowers it by 0.5 dB and
-the SFDR from 75.7 to 72.2 dB.
+The spectrum of the seed with the lowest SNDR after trim (seed 17 at ff_hot), before and after
+trim, model, run A. The SNDR is set by noise: on this seed it is 58.75 dB trimmed and 58.76 dB
+untrimmed, and the SFDR 75.2 and 74.0 dB.
 
 ## Sequencer sign-off
 
@@ -174,27 +175,25 @@ the SFDR from 75.7 to 72.2 dB.
 | Self-checking bench: conversions, trim frames of every cal_bit and cal_dir, resets and mode changes mid-conversion, split firing, compared with the Python rules | 0 failed checks | 0 (66 conversions, 421 frames) | RTL in Icarus, run A |
 | Outputs unknown after reset, with the inputs known and with them unknown during reset | 0 | 0 | RTL in Icarus, run A |
 | Stock OpenROAD flow on sky130hd: routing, antenna, DRC, slew, capacitance and fanout violations | 0 | 0 | routed layout, run A |
-| Worst setup or hold slack with a 5 % derate, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | at least 0 ns | 0.533 ns and 0.138 ns, both hold | routed layout with OpenRCX parasitics, run A |
+| Worst setup or hold slack with a 5 % derate, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty | at least 0 ns | 0.569 ns and 0.157 ns | routed layout with OpenRCX parasitics, run A |
 
 ## Figures not met
 
 These rows are open in `signoff/pending`, each with its cause. In short:
 
-- At ss_cold, ff_hot and on mismatch samples 1 and 2 the trim bench cannot trim. ci_bias has
-  only a start-up for a rising supply; the trim session starts with the supply up, the bias
-  settles in its zero-current state and no ci-cell fires, so the trim bench stops after its
-  settling time. A static start-up path cures it and waits on a cheaper trim bench, because with
-  every trim run alive the CI run no longer fits its 120 minutes.
-- The drawn ci-cell array loses packet at ss_cold (0.356 LSB against 0.37) and gives a step of
-  0.66 to 0.78 count from 15 to 16 counts, from the capacitance of its gate and node lines. A
-  shielded redraw brings both back except the step at ff_hot and waits with the start-up.
-- The P and N packets of mismatch sample 4 differ by 0.170 LSB against 0.1.
-- The LSB-side reset switch leaks 0.255 LSB of droop over 5 us at ff_hot (0.245 LSB at 1.62 V).
-- On the model at ff_hot, the trim with noise on leaves 0.533 LSB on one seed against 0.5.
+- With the ci-cells firing, the rippled mid-scale codes spread by 0.83 LSB at ff_hot against
+  0.7 LSB (0.66 LSB at tt and ss_cold). The path from the supply ripple to the codes has not
+  been found yet.
+- The packet step from 15 to 16 counts is 0.348 count at ff_hot against 0.25, after three
+  attempts at the array's drawing.
+- The P and N packets of mismatch sample 4 differ by 0.151 LSB against 0.1.
 - The model's prediction of the trim bench's DC codes is not run yet, so the model's agreement
   with the transistors is not shown.
+- At crossed corners outside CI the unit packet falls to 0.333 LSB (ss, 85 C) and 0.361 LSB
+  (ff, 85 C, high resistors and capacitors), and at ff, 85 C, 1.62 V with low resistors and
+  capacitors ci_bias can sit in a low state from the operating point.
 - The CI budget of the plan (15 minutes for the longest run, 180 CPU-minutes in all) is missed:
-  the tt trim run took 108.8 minutes in run A.
+  the trim runs took 86 to 89 minutes in run A.
 
 ## Layout
 
