@@ -203,7 +203,9 @@ and by short whole-converter transients at tt.
        ``tests/cases/trim_pins_large.spice``. The same deck converts eight inputs over the
        bin of code 512 in eighths, quiet and rippled, in two runs of four.
      - ``ripple_mean_shift`` and ``ripple_rms_spread``; own rows ``dither_mean_shift`` and
-       ``dither_rms_change`` at tt, each half of the inputs holding the limit on its own.
+       ``dither_rms_change`` at tt, each half of the inputs holding the limit on its own. With
+       the bias running in every mid-scale run the cells fire for the first time in the CI run
+       of this round, and the spread misses at ff_hot (0.83 LSB against 0.7, pending).
    * - LR-3
      - The cell integrates a current for a clock-defined time, so the packet followed the
        bias current and not the LSB charge (0.31 to 0.66 LSB over the corners).
@@ -228,14 +230,14 @@ and by short whole-converter transients at tt.
    * - LR-5
      - A trim run simulated about 340 us and CI could not finish on a slower machine.
      - high
-     - Trim frames run back to back with the decision edge starting the next frame; the
-       searches start in windows; the mid-scale run converts its quiet input once. Extracted
-       netlists with merged unit devices (a third fewer device evaluations) wait on the
-       branch static-startup with the start-up path they need. The budgets are still missed
-       on this machine (see the README's run times): the eight DC conversions of a trim run
-       alone cost more than the 15-minute run, so the bench needs a cheaper converter deck
-       and less transistor time, which is open (design notes, "CI time does not close by
-       solver settings").
+     - Open in part. Trim frames run back to back with the decision edge starting the next
+       frame and sample for one cycle; the searches start in windows; the mid-scale run
+       converts its quiet input once; the extracted netlists merge parallel unit devices;
+       the converter's sign-off runs ten simulations at a time, so the seven trim runs and
+       three mid-scale runs start together. The CI run of this round took 96.0 minutes
+       (695 CPU-minutes) with every trim run alive, but the longest run (88.8 minutes) and
+       the sum miss the budget: the eight DC conversions of a trim run alone cost more than
+       the 15-minute run (design notes, "CI time does not close by solver settings").
      - The bench times and their sum in the README, from the CI log.
    * - LR-6
      - The comparator's offset was past its 3-sigma budget.
