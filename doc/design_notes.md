@@ -627,13 +627,15 @@ corners the unit packet of the drawn array is 0.333 LSB at ss, 85 C and 0.361 LS
 with high resistors and capacitors, under the 0.37 LSB row.
 
 **CI time with every trim run alive.** With the static start-up every one of the seven trim runs
-goes on to its DC conversions (about 185 us each, 68 to 70 minutes a run in the signoff sim of
-this round at tt with its four samples, five runs on the machine), and with the three mid-scale
-runs (about 92 us each) that makes ten long runs for eight cores. With one run a core, signoff
-starts the trim runs first and the third mid-scale run only when a trim run ends, which puts
-its end past two hours whatever else is done. `.ci/run` now runs the converter's configuration
-with two more runs than cores, so all ten long runs start within the first quarter hour and share
-the machine.
+goes on to its DC conversions (about 185 us each), and with the three mid-scale runs (about
+92 us each) that makes ten long runs for eight cores. In the CI run of the round before, with
+one run a core, signoff started the model and the seven trim runs first and the mid-scale runs
+as slots freed, so a mid-scale run that waited for a trim run to end would have finished about
+two hours in. `.ci/run` now runs the converter's configuration with two more runs than cores.
+In the CI run of this round all ten long runs started within the first quarter hour: the trim
+runs took 85.9 to 88.8 minutes, the mid-scale runs 49.3 to 49.5 minutes, and the whole run
+96.0 minutes (695 CPU-minutes), against 121.0 minutes in the round before with four trim runs
+stopped early.
 
 **The ripple rows see firing cells for the first time, and miss at ff_hot.** On main the mid-scale
 runs settled with ci_bias stopped (4.0 uA at tt against 5.7 uA with the bias alive), so their
