@@ -632,7 +632,7 @@ goes on to its DC conversions (about 185 us each), and with the three mid-scale 
 one run a core, signoff started the model and the seven trim runs first and the mid-scale runs
 as slots freed, so a mid-scale run that waited for a trim run to end would have finished about
 two hours in. `.ci/run` now runs the converter's configuration with two more runs than cores.
-In the CI run of this round all ten long runs started within the first quarter hour: the trim
+In the CI run of this round all ten long runs started within the first five minutes: the trim
 runs took 85.9 to 88.8 minutes, the mid-scale runs 49.3 to 49.5 minutes, and the whole run
 96.0 minutes (695 CPU-minutes), against 121.0 minutes in the round before with four trim runs
 stopped early.
