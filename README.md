@@ -163,7 +163,7 @@ four times (`signoff/pending`, ci_time_budget). The dithered ripple rows run out
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, the ci_dac parent `ci_dac.spice` and the top level `dansar.spice` |
-| layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, and the picture generator |
+| layout/ | the klayout.db script that draws the bridge, ci_bias and the ci-cell array, the merge of parallel unit devices in their extracted netlists, and the picture generator |
 | rtl/ | the sequencer, its co-simulation wrapper and its testbenches (design-review cases, self-checking bench, reset test) |
 | dansar/ | the trim procedure, the model, the sequencer's rules, the ngspice session driver and the measurements |
 | flow/ | the sequencer's run through the stock OpenROAD flow: configuration, SDC and report parser |
