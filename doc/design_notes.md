@@ -646,3 +646,8 @@ spread: 515 to 516 at tt and ss_cold (shift 0.25 LSB, spread 0.66 LSB) and 515 t
 (quiet 516, shift 0.25 LSB, spread 0.83 LSB against 0.7). Which block turns the 40 mV ripple
 into about a code of movement at ff_hot (the packets through vb, the comparator or the
 reference) has not been looked into yet.
+
+**The held trim on this tree.** `make model-held` (model, block parameters from a tt run of the
+model bench on this round's tree, outside CI) gave a worst residual of 0.340 LSB, SNDR 59.13 dB
+and SFDR 73.40 dB over 20 seeds and four held points, against 0.357 LSB, 59.13 dB and 72.58 dB
+on the tree of the round before.
