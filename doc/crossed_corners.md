@@ -44,8 +44,10 @@ lists them. The held start of ci_bias at ff_hot_low comes from one more run of
   with vb at 0.027 V, so no cell fired (0.010 LSB). The held start of `startup_held` at the same
   corner, released from the state with no current, runs in 5.4 us, so the static start-up path
   starts a fully stopped core there, but the operating point found a low state that the bench's
-  10 us did not leave. Why the start-up path does not act in that state was not looked into. It
-  is listed in `signoff/pending` as
+  10 us did not leave. The same deck's operating point gives vb = 0.233 V in a plain ngspice
+  run and 0.030 V with the `.spiceinit` that signoff writes (`set ngbehavior=hsa`), so the
+  circuit has a second, low-current operating point there that the start-up path does not
+  remove. Why the start-up path does not act in that state was not looked into. It is listed in `signoff/pending` as
   `crossed_ci_bias_stopped`; ci_bias is not mended yet.
 - **The unit packet falls below 0.37 LSB at ss, 85 C (0.333 LSB) and at ff, 85 C with high
   resistors and capacitors (0.361 LSB), with a step of 0.257 count at the latter.** The drawn
