@@ -622,7 +622,10 @@ and capacitors (`benches/crossed.toml`, ff_hot_low) the ci_packet bench, which s
 operating point, found vb at 0.027 V and a unit packet of 0.010 LSB. The held start
 (`startup_held`) at the same corner runs in 5.4 us, so the static start-up path starts a core
 released from zero current, but the operating point there is a low state that the bench's
-10 us does not leave. It is listed in `signoff/pending` and not mended yet. At the same crossed
+10 us does not leave. The same deck's operating point is vb = 0.233 V in plain ngspice and
+0.030 V with signoff's `.spiceinit` (`set ngbehavior=hsa`), so the core has a second,
+low-current operating point at that corner which the start-up path does not remove. It is
+listed in `signoff/pending` and not mended yet. At the same crossed
 corners the unit packet of the drawn array is 0.333 LSB at ss, 85 C and 0.361 LSB at ff, 85 C
 with high resistors and capacitors, under the 0.37 LSB row.
 
