@@ -8,14 +8,13 @@ from pathlib import Path
 from typing import Optional, Sequence
 
 from dansar import measure
+from dansar.sequencer import SWITCH_CYCLE, select_of
 from dansar.session import Session, SessionError
 
 PERIOD = 625e-9
 HALF = 312.5e-9
 CONVERSION_CYCLES = 16
 RESULT_CYCLE = 12
-OFFSET_SELECT = 7
-TRIM_SWITCH_CYCLE = 2
 LONGEST_TRIM_FRAME = 7
 SETTLE = 2e-6
 # cal_out is read this long after the decision edge, past the bridges' delays and edges
@@ -172,7 +171,7 @@ class Converter:
         """One trim measurement; returns cal_out and, if asked, the plate step in volts."""
         if not -64 <= half_counts <= 63:
             raise ValueError(f"cal_count {half_counts} out of range")
-        select = OFFSET_SELECT if bit is None else bit - 5
+        select = select_of(bit)
         self.set_word("cal_count", half_counts & 0x7F, 7)
         if self.frame != (select, direction):
             # cal_en, cal_bit or cal_dir changed: the sequencer restarts the frame at the next edge
@@ -190,7 +189,7 @@ class Converter:
         decision, cycle, strobe_rise = self._finish_frame(start)
         step = None
         if plates:
-            before = start + TRIM_SWITCH_CYCLE * PERIOD - 5e-9
+            before = start + SWITCH_CYCLE * PERIOD - 5e-9
             after = self.strobe_time(start + cycle * PERIOD + HALF) - BEFORE_STROBE
             step = self._plates_at(after) - self._plates_at(before)
         self.frames.append(f"{bit} {direction} {half_counts} {decision} {strobe_rise:.9g}")
@@ -207,7 +206,7 @@ class Converter:
         strobe_rise = self.run_until(start + LONGEST_TRIM_FRAME * PERIOD,
                                      f"v(xdut.comp_en) > {self.vdd / 2:.6g}")
         cycle = round((strobe_rise - start) / PERIOD)
-        if strobe_rise >= start + LONGEST_TRIM_FRAME * PERIOD - 1e-9 or cycle < TRIM_SWITCH_CYCLE:
+        if strobe_rise >= start + LONGEST_TRIM_FRAME * PERIOD - 1e-9 or cycle < SWITCH_CYCLE:
             raise SessionError(f"no strobe in the trim frame starting at {start:.9g} s")
         decision_edge = start + (cycle + 1) * PERIOD
         self.run_until(decision_edge + READ_DELAY)
