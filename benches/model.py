@@ -19,6 +19,10 @@ from dansar.session import SPICEINIT  # noqa: E402
 
 SEEDS = range(1, 21)
 
+# A larger fixed set of dies, trimmed without noise, of which the bench counts the trims
+# that stop with an error: a few per cent can hide outside the 20 seeds
+STOP_SEEDS = range(1, 201)
+
 # Comparator offset, 2.1 mV sigma: the comparator_offset row holds three sigma to 6.3 mV
 OFFSET_SIGMA = 2.1e-3
 
@@ -201,6 +205,20 @@ def seed_figures(parameters, seed: int, inputs: np.ndarray) -> dict:
             "trimmed_codes": trimmed_codes, "untrimmed_codes": untrimmed_codes}
 
 
+def trim_stops(parameters) -> tuple[int, float, list[str]]:
+    """Trims of STOP_SEEDS that stop with an error, the largest residual of the others, and the errors."""
+    stops, worst = [], 0.0
+    for seed in STOP_SEEDS:
+        converter = model.Model(parameters, seed=seed, noise=False)
+        try:
+            trim.trim(converter.measure, converter.write)
+        except trim.TrimError as error:
+            stops.append(f"seed {seed}: {error}")
+            continue
+        worst = max(worst, max(abs(converter.residual_lsb(bit)) for bit in trim.BITS))
+    return len(stops), worst, stops
+
+
 def held_figures(trimmed_at, held: dict, inputs: np.ndarray) -> dict[str, float]:
     """Each seed trimmed with the parameters of the trim point, then converted with those
     of every held point: worst SNDR, SFDR and residual over seeds and points."""
@@ -233,6 +251,7 @@ def main() -> int:
                                               float(os.environ["SIGNOFF_TEMP"]))
         inputs = model.sine_inputs(vref)
         figures = [seed_figures(parameters, seed, inputs) for seed in SEEDS]
+        stopped, stop_set_residual, stop_errors = trim_stops(parameters)
 
         held = {}
         if os.environ.get("MODEL_HELD") == "1":
@@ -277,6 +296,10 @@ def main() -> int:
     print(f"noisy_trim_failures = {failed}")
     if failed < len(noisy):
         print(f"noisy_residual_lsb = {max(value for value in noisy if not math.isnan(value)):.3f}")
+    for line in stop_errors:
+        print(f"trim stopped, {line}")
+    print(f"trim_stops = {stopped}")
+    print(f"trim_stops_residual_lsb = {stop_set_residual:.3f}")
     for name, value in held.items():
         print(f"{name} = {value:.3f}")
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")

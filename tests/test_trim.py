@@ -209,6 +209,24 @@ def test_light_or_heavy_lsb_half_is_not_copied_up_the_chain(lsb_half, searched_c
     assert all(abs(residual) * PACKET_TT <= 0.5 for residual in model.residuals(result.counts).values())
 
 
+PACKET_SMALL = 0.36
+
+
+@pytest.mark.parametrize("lsb_half", [-0.2, -0.3, 0.2])
+@pytest.mark.parametrize("offset", [0.7, -1.9])
+def test_lsb_half_past_half_a_packet_trims(lsb_half, offset):
+    # An LSB half light by more than half a packet makes every bit read about that much
+    # heavy against the bits below it, so counts matched one bit at a time double up the
+    # chain past the pins. The trim must still choose five counts, each within 0.5 LSB
+    ideal = [64 + 128 * k for k in range(8)]
+    model = ModelConverter(lsb_half=lsb_half, packet=PACKET_SMALL, offset=offset)
+    result = model.run()
+    assert all(abs(residual) * PACKET_SMALL <= 0.5 for residual in model.residuals(result.counts).values())
+    codes = [convert(model, result.counts, code + 0.5) for code in ideal]
+    assert max(abs(c - i) for c, i in zip(codes, ideal)) <= 2
+    assert model.pins == result.pins
+
+
 def test_search_order_does_not_change_the_result():
     errors = {5: 0.41, 6: -0.77, 7: 1.9, 8: -2.2, 9: 0.05}
     forward = ModelConverter(errors, offset=1.7).run(directions=(0, 1))
