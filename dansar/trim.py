@@ -30,6 +30,10 @@ SECOND_WINDOW = 3
 # A centre is known to a quarter count, so the true residual can reach one count.
 RELATIVE_BOUND = 0.75
 
+# Largest estimated relative residual of a die that trims, in counts: 0.5 LSB at the
+# smallest packet of the plan, 0.37 LSB
+TRIM_RANGE = 1.35
+
 # The joint choice weighs the largest code error against the largest relative residual
 # on these scales, in counts: about 1.8 LSB and 0.45 LSB at a 0.45 LSB packet
 CODE_SCALE = 4.0
@@ -54,15 +58,15 @@ class TrimResult:
 
     Flip points and the offset are in half counts of cal_count. A flip point is the
     centre of the step between the two cal_count values where the decision changed.
-    `searched` holds the counts written one bit at a time during the searches, and
-    `counts` the ones chosen together at the end.
+    `counts` are the ones chosen together and written, and `chained` the ones that
+    matching each bit to the bits below it would have given.
     """
 
     counts: dict[int, int]
     offset_half_counts: float
     flips: dict[int, tuple[float, float]]
     measurements: int
-    searched: dict[int, int] = dataclasses.field(default_factory=dict)
+    chained: dict[int, int] = dataclasses.field(default_factory=dict)
 
     @property
     def pins(self) -> list[int]:
@@ -91,7 +95,7 @@ def _decision(value, bit: Optional[int]) -> int:
 
 
 def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[int] = (0, 1)) -> TrimResult:
-    """Find and write the five counts, bit 5 first.
+    """Find the five counts from searches with zero counts written, then write them.
 
     measure(bit, direction, half_counts) runs one trim measurement with cal_bit for
     `bit` (None selects cal_bit 7, the offset), cal_dir = direction and cal_count =
@@ -113,8 +117,9 @@ def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[
             taken += 1
         return int(2 * ones > repeats)
 
-    counts = {bit: 0 for bit in BITS}
-    write(pin_counts(counts))
+    # Every search runs with zero counts on the pins. Counts matched one bit at a time would
+    # carry an LSB-half error up the chain, doubling at each bit, and leave the pins.
+    write(pin_counts({bit: 0 for bit in BITS}))
 
     # Offset, with nothing flipped
     offset = _search(lambda half_counts: decide(OFFSET, 0, half_counts), OFFSET, 0,
@@ -123,9 +128,6 @@ def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[
     flips: dict[int, tuple[float, float]] = {}
     seen_offset = offset
     for bit in BITS:
-        counts[bit] = 0
-        write(pin_counts(counts))
-
         # The flips lie at the weight error plus and minus the offset, so the first one
         # and the offset predict the second. The offset that the frames show can move with
         # the array state, so each bit starts from the one that the bit before showed.
@@ -145,36 +147,36 @@ def trim(measure: Measure, write: Write, repeats: int = 1, directions: Sequence[
         flips[bit] = (found[0], found[1])
         seen_offset = (found[0] - found[1]) / 2
 
-        # The offset moves the two flips apart by the same amount, so their mean is free of it
-        centre = (found[0] + found[1]) / 2
-        count = math.floor(centre / 2 + 0.5)
-        if not COUNT_MIN <= count <= COUNT_MAX:
-            raise TrimError(bit, f"count {count} (window centre {centre:g} half counts) is outside "
-                                 f"{COUNT_MIN}..{COUNT_MAX}")
-
-        # Every larger bit is measured against this one as trimmed
-        counts[bit] = count
-        write(pin_counts(counts))
-
+    # The offset moves the two flips apart by the same amount, so their mean is free of it
     centres = {bit: (flips[bit][0] + flips[bit][1]) / 4 for bit in BITS}
-    chosen = choose_counts(centres, counts)
-    if chosen != counts:
-        write(pin_counts(chosen))
-    return TrimResult(counts=chosen, offset_half_counts=offset, flips=flips, measurements=taken,
-                      searched=dict(counts))
+    chained = chained_counts(centres)
+    counts = choose_counts(centres)
+    write(pin_counts(counts))
+    return TrimResult(counts=counts, offset_half_counts=offset, flips=flips, measurements=taken,
+                      chained=chained)
 
 
-def absolute_errors(centres: dict[int, float], searched: dict[int, int]) -> dict[int, float]:
+def chained_counts(centres: dict[int, float]) -> dict[int, int]:
+    """The counts that matching each bit to the bits below it, as counted, would give.
+
+    Each leaves at most half a count of relative residual, but an LSB-half error doubles
+    along them, so they can lie outside the pins.
+    """
+    counts: dict[int, int] = {}
+    for bit in BITS:
+        counts[bit] = math.floor(centres[bit] + sum(counts.values()) + 0.5)
+    return counts
+
+
+def absolute_errors(centres: dict[int, float]) -> dict[int, float]:
     """Each bit's weight error against its binary weight, in counts, with no count applied.
 
-    Bit b was searched against the smaller bits with their searched counts, and its centre
-    is the count that matched it to them. With A the absolute errors, a bit's centre is
-    A_b less the sum of (A_k - searched_k) over the smaller trimmed bits, because the LSB
+    A centre is a bit's error less the sum of the smaller bits' errors, because the LSB
     half and the redundant unit weigh the binary sum of everything below bit 5.
     """
     found: dict[int, float] = {}
     for bit in BITS:
-        found[bit] = centres[bit] + sum(found[lower] - searched[lower] for lower in BITS if lower < bit)
+        found[bit] = centres[bit] + sum(found[lower] for lower in BITS if lower < bit)
     return found
 
 
@@ -222,34 +224,46 @@ def code_errors(left: dict[int, float], absolute: dict[int, float], lsb_half: fl
     return errors
 
 
-def choose_counts(centres: dict[int, float], searched: dict[int, int]) -> dict[int, int]:
-    """The five counts chosen together.
+def choose_counts(centres: dict[int, float]) -> dict[int, int]:
+    """The five counts chosen together from the centres.
 
-    Counts chosen one bit at a time leave each bit within 0.75 count of the bits below,
-    but a residual at bit 5 is copied into every larger bit, so the top codes move by
-    several LSB. The same happens when the LSB half itself is light, so the errors are
-    first split between the MSB bits and the LSB half. Among the counts near each bit's
-    error that keep every estimated relative residual within RELATIVE_BOUND, we take
-    those with the smallest code error over the 32 MSB codes, and on a tie the ones
-    nearest the searched counts.
+    The chained counts leave each bit within half a count of the bits below, but a
+    residual at bit 5 is copied into every larger bit, so the top codes move by several
+    LSB. The same happens when the LSB half itself is light, so the errors are first split
+    between the MSB bits and the LSB half. Among the counts near each bit's error and the
+    chained count, we take those that keep every estimated relative residual within
+    RELATIVE_BOUND with the smallest code error over the 32 MSB codes, and on a tie the
+    ones nearest the chained counts. A die for which no choice within the pins keeps every
+    estimated relative residual within TRIM_RANGE raises an error.
     """
-    absolute, lsb_half = split_errors(absolute_errors(centres, searched))
+    absolute, lsb_half = split_errors(absolute_errors(centres))
+    chained = chained_counts(centres)
     choices = []
     for bit in BITS:
-        # the searched counts are a candidate, so some choice always meets the bound
-        near = set(range(math.floor(absolute[bit]) - 1, math.ceil(absolute[bit]) + 2)) | {searched[bit]}
+        near = set(range(math.floor(absolute[bit]) - 1, math.ceil(absolute[bit]) + 2)) | {chained[bit]}
         choices.append(sorted(count for count in near if COUNT_MIN <= count <= COUNT_MAX))
 
-    best, best_cost = dict(searched), None
+    best, best_cost, best_relative = None, None, None
     for candidate in itertools.product(*choices):
         counts = dict(zip(BITS, candidate))
         left, relative = residuals(absolute, counts, lsb_half)
         worst_relative = max(abs(relative[bit]) for bit in BITS)
         worst_code = max(abs(error) for error in code_errors(left, absolute, lsb_half))
         cost = (max(worst_relative, RELATIVE_BOUND), max(worst_code / CODE_SCALE, worst_relative / RELATIVE_SCALE),
-                sum(abs(counts[bit] - searched[bit]) for bit in BITS))
+                sum(abs(counts[bit] - chained[bit]) for bit in BITS))
         if best_cost is None or cost < best_cost:
-            best, best_cost = counts, cost
+            best, best_cost, best_relative = counts, cost, relative
+
+    # past TRIM_RANGE no packet of the plan keeps the worst bit within 0.5 LSB
+    if best is None or max(abs(value) for value in best_relative.values()) > TRIM_RANGE:
+        outside = [bit for bit in BITS if not COUNT_MIN <= chained[bit] <= COUNT_MAX]
+        if outside:
+            bit = outside[0]
+            raise TrimError(bit, f"count {chained[bit]} (centre {centres[bit]:g} counts) is outside "
+                                 f"{COUNT_MIN}..{COUNT_MAX}")
+        bit = max(BITS, key=lambda bit: abs(best_relative[bit]))
+        raise TrimError(bit, f"no counts within {COUNT_MIN}..{COUNT_MAX} leave its relative residual within "
+                             f"{TRIM_RANGE:g} count ({best_relative[bit]:+.2f})")
     return best
 
 

@@ -79,20 +79,20 @@ def test_trim_finds_the_count_of_a_heavy_bit():
     converter = ideal()
     heavy_bit(converter, 9, 3 * 0.45)
     result = trim.trim(converter.measure, converter.write)
-    assert result.searched == {5: 0, 6: 0, 7: 0, 8: 0, 9: 3}
+    assert result.chained == {5: 0, 6: 0, 7: 0, 8: 0, 9: 3}
 
 
 def test_trim_of_a_light_bit_is_negative():
     converter = ideal()
     heavy_bit(converter, 8, -2 * 0.45)
     result = trim.trim(converter.measure, converter.write)
-    assert result.searched == {5: 0, 6: 0, 7: 0, 8: -2, 9: 0}
+    assert result.chained == {5: 0, 6: 0, 7: 0, 8: -2, 9: 0}
 
 
 def test_trim_count_halves_with_a_double_packet():
     converter = ideal(packet_lsb=0.9)
     heavy_bit(converter, 9, 4 * 0.45)
-    assert trim.trim(converter.measure, converter.write).searched[9] == 2
+    assert trim.trim(converter.measure, converter.write).chained[9] == 2
 
 
 def test_offset_frame_flips_at_the_packet_of_the_offset():

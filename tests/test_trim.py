@@ -139,7 +139,7 @@ def test_residual_across_a_count(bit, directions, packet):
         for error in np.linspace(-packet, packet, 41) + 1.1 * packet:
             model = ModelConverter({bit: error}, packet=packet, offset=offset)
             result = model.run(directions=directions)
-            worst = max(worst, max(abs(residual) for residual in model.residuals(result.searched).values()))
+            worst = max(worst, max(abs(residual) for residual in model.residuals(result.chained).values()))
             chosen = max(abs(residual) for residual in model.residuals(result.counts).values())
             assert chosen * packet <= 0.5
     assert worst < 0.75
@@ -153,7 +153,7 @@ def test_residual_with_every_bit_wrong(seed):
     for directions in ((0, 1), (1, 0)):
         model = ModelConverter(errors, offset=generator.uniform(-3, 3))
         result = model.run(directions=directions)
-        assert all(abs(residual) < 0.75 for residual in model.residuals(result.searched).values())
+        assert all(abs(residual) < 0.75 for residual in model.residuals(result.chained).values())
         assert all(abs(residual) * PACKET_TT <= 0.5 for residual in model.residuals(result.counts).values())
 
 
@@ -179,7 +179,7 @@ def test_joint_counts_keep_the_top_codes():
     # moves by several LSB while every residual passes
     generator = np.random.default_rng(3)
     ideal = [64 + 128 * k for k in range(8)]
-    misses = {"searched": 0, "counts": 0}
+    misses = {"chained": 0, "counts": 0}
     for _ in range(60):
         errors = dict(zip(BITS, generator.normal(0.0, [0.2, 0.3, 0.4, 0.6, 0.8])))
         model = ModelConverter(errors, offset=generator.normal(0.0, 1.0))
@@ -190,19 +190,19 @@ def test_joint_counts_keep_the_top_codes():
             misses[name] += max(abs(c - i) for c, i in zip(codes, ideal)) > 2
             if name == "counts":
                 assert all(abs(r) * PACKET_TT <= 0.5 for r in model.residuals(counts).values())
-    assert misses["searched"] >= 3 * max(misses["counts"], 4)
+    assert misses["chained"] >= 3 * max(misses["counts"], 4)
 
 
-@pytest.mark.parametrize("lsb_half, searched_codes", [(-0.2, 5), (0.3, 13)])
-def test_light_or_heavy_lsb_half_is_not_copied_up_the_chain(lsb_half, searched_codes):
-    # The searched counts double up the chain, and matching the MSB bits to them puts
+@pytest.mark.parametrize("lsb_half, chained_codes", [(-0.2, 5), (0.3, 13)])
+def test_light_or_heavy_lsb_half_is_not_copied_up_the_chain(lsb_half, chained_codes):
+    # The chained counts double up the chain, and matching the MSB bits to them puts
     # about 30 times the LSB half's error on code 960
     ideal = [64 + 128 * k for k in range(8)]
     model = ModelConverter(lsb_half=lsb_half, offset=0.7)
     result = model.run()
-    assert abs(result.searched[9]) >= 6
-    codes = [convert(model, result.searched, code + 0.5) for code in ideal]
-    assert max(abs(c - i) for c, i in zip(codes, ideal)) == searched_codes
+    assert abs(result.chained[9]) >= 6
+    codes = [convert(model, result.chained, code + 0.5) for code in ideal]
+    assert max(abs(c - i) for c, i in zip(codes, ideal)) == chained_codes
     assert max(abs(count) for count in result.counts.values()) <= 2
     codes = [convert(model, result.counts, code + 0.5) for code in ideal]
     assert max(abs(c - i) for c, i in zip(codes, ideal)) <= 1
@@ -244,30 +244,31 @@ def test_large_offset_at_small_step(offset):
     result = model.run()
     assert result.offset_half_counts == pytest.approx(2 * offset / PACKET_SS_COLD, abs=0.5)
     assert result.offset_half_counts * PACKET_SS_COLD / 2 == pytest.approx(offset, abs=0.1)
-    assert all(abs(residual) < 0.75 for residual in model.residuals(result.searched).values())
+    assert all(abs(residual) < 0.75 for residual in model.residuals(result.chained).values())
 
 
-# DR-1: each bit is trimmed against the trimmed smaller bits
+# DR-1: each bit is trimmed against the smaller bits as trimmed. The searches run with
+# zero counts, and the fired difference of the accumulation rule lets the choice add the
+# counts afterwards
 
 def test_bit_6_against_trimmed_bit_5():
-    # Bit 5 is 3 counts heavy and bit 6 exact, so bit 6 is light against the raw bit 5
+    # Bit 5 is 3 counts heavy and bit 6 exact, so bit 6 reads 3 counts light against the raw bit 5
     model = ModelConverter({5: 3 * PACKET_TT + 0.01, 6: 0.02})
     result = model.run()
-    assert result.searched[5] == 3
-    assert result.searched[6] == 0
-    bit_6_pins = {pins for bit, _, _, pins in model.log if bit == 6}
-    assert bit_6_pins == {(3, 0, 0, 0, 0)}
+    assert sum(result.flips[6]) / 4 == pytest.approx(-3, abs=0.25)
+    assert result.chained[5] == 3
+    assert result.chained[6] == 0
+    assert result.counts == one_hot(5, 3)
 
 
-def test_chain_of_trimmed_bits():
+def test_searches_run_with_zero_counts():
     model = ModelConverter({5: 1.0, 6: 2.5, 7: -1.7, 8: 0.6, 9: -3.1})
     result = model.run()
-    for bit in BITS:
-        pins = {pins for measured, _, _, pins in model.log if measured == bit}
-        expected = tuple(result.searched[lower] if lower < bit else 0 for lower in BITS)
-        assert pins == {expected}
-    assert all(abs(residual) < 0.75 for residual in model.residuals(result.searched).values())
+    assert {pins for _, _, _, pins in model.log} == {(0, 0, 0, 0, 0)}
     assert model.pins == result.pins
+    assert any(result.pins)
+    assert all(abs(residual) < 0.75 for residual in model.residuals(result.chained).values())
+    assert all(abs(residual) * PACKET_TT <= 0.5 for residual in model.residuals(result.counts).values())
 
 
 # Errors
@@ -312,16 +313,30 @@ def test_saturating_offset():
     assert raised.value.bit is None
 
 
-@pytest.mark.parametrize("error, count", [(8.0, 18), (-7.6, -17)])
+@pytest.mark.parametrize("error, count", [(11.0, 24), (-11.0, -24)])
 def test_count_outside_the_pins_names_the_bit(error, count):
     with pytest.raises(TrimError, match=f"bit 8: count {count} ") as raised:
         ModelConverter({8: error}).run()
     assert raised.value.bit == 8
 
 
+@pytest.mark.parametrize("error, count", [(8.0, 18), (-7.6, -17)])
+def test_count_just_outside_the_pins_is_shared(error, count):
+    # Bit 8 needs a count outside the pins, and the joint choice moves the rest to the
+    # bits around it
+    ideal = [64 + 128 * k for k in range(8)]
+    model = ModelConverter({8: error})
+    result = model.run()
+    assert result.chained[8] == count
+    assert COUNT_MIN <= result.counts[8] <= COUNT_MAX
+    assert all(abs(residual) * PACKET_TT <= 0.5 for residual in model.residuals(result.counts).values())
+    codes = [convert(model, result.counts, code + 0.5) for code in ideal]
+    assert max(abs(c - i) for c, i in zip(codes, ideal)) <= 2
+
+
 @pytest.mark.parametrize("count", [COUNT_MIN, COUNT_MAX])
 def test_counts_at_the_ends_of_the_pins(count):
-    assert ModelConverter({9: count * PACKET_TT + 0.02}).run().searched[9] == count
+    assert ModelConverter({9: count * PACKET_TT + 0.02}).run().chained[9] == count
 
 
 @pytest.mark.parametrize("garbled", [2, -1, None, 0.5, 1.0, "1", 1.8])
@@ -349,7 +364,7 @@ def test_repeats_take_the_majority():
     errors = {5: 0.5, 6: -1.2, 7: 2.1, 8: -0.9, 9: 1.6}
     quiet = ModelConverter(errors, offset=0.8).run()
     noisy = ModelConverter(errors, offset=0.8, noise=0.12, seed=7).run(repeats=9)
-    assert noisy.searched == quiet.searched
+    assert noisy.chained == quiet.chained
     # near a flip the noise can still move a search point, and with it the next window
     assert noisy.measurements % 9 == 0
     assert abs(noisy.measurements / 9 - quiet.measurements) <= 6
