@@ -30,7 +30,7 @@ mismatch samples 1 to 4 are the kit's fixed mismatch draws at tt.
 | Pin | Direction | Description |
 |---|---|---|
 | vinp, vinn | analog in | 0 to 1.0 V each, common mode 0.5 V |
-| vref | analog in | 1.0 V reference |
+| vref | analog in | 1.0 V reference, driven through at most 1 kOhm (the figures are for 1 kOhm) |
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
 | vddd, vssd | supply | sequencer supply |
 | clk | in | 1.6 MHz, 50 % duty |
