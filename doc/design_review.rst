@@ -27,8 +27,10 @@ First review
        0.3 LSB gave bit 8 a wrong count and 0.7 LSB of error).
      - high
      - One accumulation rule in both modes. Trim fires total(S1) - total(S0) plus
-       cal_count, with the S0 total counted as fired, and each count is written before
-       the next bit is searched.
+       cal_count, with the S0 total counted as fired, so the counts add linearly to the
+       centres and every bit is judged against the smaller bits as trimmed. The counts were
+       written before the next bit was searched until the fix of C-3, which searches with
+       zero counts and adds the counts afterwards.
      - Sequencer bench case with c5 = +3 and bit 6 under search (``make -C rtl test``);
        ``residual_weight_error`` measured on the top plates through the same rule;
        ``residual_weight_error_mismatch`` on four samples.
@@ -125,8 +127,7 @@ A second reading of the plan and the specification gave five more cases.
        bit is matched to the sum below it; code 960 can then move by several LSB while
        every residual passes.
      - high
-     - The searches still write each bit's count before the next bit is searched, and the
-       five counts are then chosen together from the window centres against the code error
+     - The five counts are chosen together from the window centres against the code error
        of the raw-sampled input (see the third review below). In the behavioural model the
        share of dies with a DC error above 2 LSB fell from 35 to 54 % to 7 to 13 %. The row
        stays pending until the transistor runs meet it.
@@ -270,7 +271,7 @@ were used to check the numbers.
      - high
      - Open in part. The bound stays at 0.75 count because 0.5 count left 18 to 33 % of
        model dies above 2 LSB of DC error. The choice now also weighs the relative
-       residual, and prefers the searched counts on a tie. In 200 model dies the relative
+       residual, and prefers the chained counts on a tie. In 200 model dies the relative
        residual stays under 0.5 LSB at 0.37 and 0.45 LSB packets and exceeds it in 3 % at
        0.55 LSB.
      - ``residual_weight_error`` and ``residual_weight_error_mismatch``; the listed misses
@@ -325,7 +326,7 @@ were used to check the numbers.
      - Rounding ties were not defined.
      - low
      - A centre at k + 0.5 counts rounds up; the joint choice breaks ties toward the
-       searched counts.
+       chained counts.
      - ``tests/test_trim.py``.
    * - T-L4
      - The order of cal_out and a restart on the same edge, and cal_out's reset value, were
@@ -358,9 +359,9 @@ runs of the kit were used; whole-converter runs were not.
        estimated error, and with a 0.75-count bound that set can be empty (2.3 % of model
        dies at a 0.45 LSB packet, 5 % at 0.37 LSB).
      - high
-     - The procedure also offers the searched counts, whose estimated relative residuals are
-       the window centres less the counts (under 0.5 count) whatever the split, so a choice
-       always exists. A wider window (plus or minus 2) was not taken, because it multiplies
+     - The procedure also offers the chained counts (each bit matched to the bits below it as
+       counted), whose estimated relative residuals are under 0.5 count whatever the split, so
+       a choice exists whenever they lie within the pins. A wider window (plus or minus 2) was not taken, because it multiplies
        the candidates by seven and the model bench runs the choice 60 times a corner.
      - ``test_residual_with_every_bit_wrong`` and the other cases of ``tests/test_trim.py``;
        ``residual_weight_error`` on transistors.
@@ -380,12 +381,9 @@ runs of the kit were used; whole-converter runs were not.
        0.37 LSB packet; a search at 0.22 LSB light in the behavioural model of
        ``tests/test_trim.py`` reaches a count of 16).
      - medium
-     - Open. The bridge holds the nominal LSB-half error near 0.03 LSB (model, tt) and its
-       mismatch is about 0.07 LSB sigma. The reviewer's fix, searching with zero counts
-       written and choosing all five afterwards from the same reconstruction, changes the
-       order of DR-1 and is not built.
-     - A search that leaves the pins fails its trim run (``residual_weight_error`` and
-       ``dc_code_error`` not measured).
+     - Built in the next round, after it stopped one model die in 200 at ss_cold: every bit is
+       searched with zero counts, and the five counts are chosen together afterwards.
+     - ``test_lsb_half_past_half_a_packet_trims``; own row ``trim_stops`` at every corner.
    * - C-4
      - The bridge side did not follow the stated rule: with CpL = 5.0 fF the rule gives
        9.70 fF (about 2.05 um), not 9.50 fF.
@@ -418,3 +416,71 @@ runs of the kit were used; whole-converter runs were not.
      - low
      - No change; the stretch row gates nothing.
      - ``residual_weight_error`` (stretch row printed).
+
+Review of the searches with zero counts
+---------------------------------------
+
+The trim procedure that searches every bit with zero counts on the pins and chooses the five
+counts afterwards was reviewed by a reviewer who had only the specification and the changed
+plan. Behavioural models of the array, packets and comparator written from the plan were used,
+with dies drawn at a 0.22 % unit sigma, an LSB half of -0.06 LSB mean and 0.068 LSB sigma and an
+offset sigma of 1.27 LSB. Nothing was simulated at transistor level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - Z-1
+     - The plan said that cal_count is added in both directions, and with that the offset moves
+       both flips the same way, so the mean of the two flips is not free of it (bit 9 heavy by
+       2 counts and an offset of 0.45 LSB give flips at +6 and -2 half counts).
+     - high
+     - No change to the design. The sequencer negates cal_count for cal_dir = 1, as the
+       datasheet's pins table says, so the offset moves the flips apart and their mean is the
+       centre.
+     - ``test_flip_points_and_offset_in_half_counts`` and ``test_heavy_bit_gets_plus_one``
+       (offsets of plus and minus 2 LSB); the sequencer bench's trim frames of both cal_dir.
+   * - Z-2
+     - The joint choice puts the 0.75-count bound on the relative residual ahead of the code
+       error, so a bit over the bound forces counts that grow up the chain: at a 0.37 LSB packet
+       6.8 % of the reviewer's dies end above 2 LSB of DC error (worst 11 LSB), with counts
+       0, 0, 0, -1, 1 available that leave 0.30 LSB and no DC error.
+     - high
+     - Open. The choice is the one of the rounds before and picks the same counts from the same
+       centres.
+       In the model bench's own dies (block parameters of the three corners, seeds 1 to 200,
+       offset removed) the DC error stays within 1, 2 and 1 LSB. A bound set in LSB needs the
+       packet, which the procedure does not measure.
+     - ``dc_code_error`` and ``dc_code_error_mismatch`` on transistors.
+   * - Z-3
+     - The plan raised an error when no choice met the 0.75-count bound, which still stops
+       dies with valid counts (11 to 14 of 2000 at a 0.37 LSB packet, and every die whose
+       LSB half is light by 0.8 count, where zero counts meet the 0.5 LSB row).
+     - medium
+     - The procedure raises only when no choice within the pins keeps every estimated
+       relative residual within 1.35 counts, 0.5 LSB at a 0.37 LSB packet.
+     - ``test_lsb_half_past_half_a_packet_trims`` (0.3 LSB light at 0.36 LSB, 0.83 count);
+       own row ``trim_stops``.
+   * - Z-4
+     - An estimated 0.75 count of relative residual plus the centre's quantisation can reach
+       one count, 0.55 LSB at a 0.55 LSB packet (2.1 % of dies over 0.5 LSB), and with noise
+       a single-decision centre is off by up to 0.58 count at the 99th percentile.
+     - medium
+     - Open, as T-1 and C-2. The reviewer's comparison was against the chained counts alone,
+       which no round has written since the joint choice came in. Trims with noise take the
+       majority of three decisions.
+     - ``residual_weight_error``; own row ``trim_with_noise``; the listed misses at a
+       0.55 LSB packet in ``tests/test_trim.py``.
+   * - Z-5
+     - The plan named no rounding or tie rule, and a quarter of the chained sums land on a
+       half count.
+     - low
+     - The code rounds a half up (``floor(x + 0.5)``, as T-L3) and breaks ties by the
+       smallest sum of count differences from the chained counts. The datasheet says so.
+     - ``tests/test_trim.py``.
+

@@ -70,16 +70,21 @@ In production:
 
 1. Hold every count at 0 and measure the offset: cal_bit = 7, binary search of cal_count for the
    flip of cal_out.
-2. For bits 5, 6, 7, 8 and 9 in that order, set the bit's own count to 0, binary-search cal_count
-   for the flip once with cal_dir = 0 and once with cal_dir = 1, and write the integer count
-   nearest the mean of the two flips. The comparator offset moves the two flips in opposite
-   directions, so their mean is free of it. Every larger bit is measured against the smaller
-   ones as already trimmed.
-3. Choose the five counts together from the five flip centres, so that a residual of a small bit
-   does not grow up the chain, and write them. The flips cannot tell an LSB half that is light
-   from MSB bits that are all heavy in proportion, so the errors are first split between the two
-   in the likeliest way, which leaves the array's total error at zero. The procedure fails with
-   the bit named if a count falls outside -16 to 15 or a search reaches the end of cal_count.
+2. For bits 5, 6, 7, 8 and 9 in that order, with every count still at 0, binary-search cal_count
+   for the flip once with cal_dir = 0 and once with cal_dir = 1. The comparator offset moves the
+   two flips in opposite directions, so a quarter of their mean is the bit's centre in counts,
+   its weight error against all smaller bits plus the redundant LSB.
+3. Choose the five counts together from the five centres and write them. Because both modes fire
+   counts by the same accumulation rule, a bit's residual against the smaller bits is its centre
+   less its count plus the counts of the smaller bits. Among the counts that keep every estimated
+   residual within 0.75 count (or come nearest to that), the choice takes the one with the
+   smallest code error over the 32 MSB codes, weighed against the residual. The flips cannot
+   tell an LSB half that is light from MSB bits that are all heavy in proportion, so the errors
+   are first split between the two in the likeliest way, which leaves the array's total error at
+   zero. A centre on a half count rounds up, and ties go to the counts nearest those that
+   matching each bit to the ones below would give. The procedure fails with the bit named if a
+   search reaches the end of cal_count, or if no counts within -16 to 15 keep every estimated
+   residual within 1.35 counts (0.5 LSB at a 0.37 LSB packet).
 
 A trim takes about 45 measurements of 3 to 6 clock cycles, about 0.1 ms on silicon. The chip
 holds the counts on the trim pins; a silicon-proven fuse map for them is later work.

@@ -584,15 +584,17 @@ so the likeliest split of the errors is the one that leaves the array's total er
 model at tt over 40 seeds the worst DC code error after trim (offset removed) went from 2.37 to
 1.49 LSB with the new bridge, and from 8.9 LSB to four seeds over 2 LSB with the old one. The
 residual rows are unchanged by it, since the relative residual includes the LSB half's share.
-`tests/test_trim.py` has a light and a heavy LSB half (0.2 and 0.3 LSB) for which the searched
+`tests/test_trim.py` has a light and a heavy LSB half (0.2 and 0.3 LSB) for which the chained
 counts give 5 and 13 LSB of code error and the chosen ones at most 1.
 
-**The search itself runs away past about 0.2 LSB of LSB-half error.** Each bit is searched with
-the rounded counts of the bits below it, and the rounding error doubles along with the LSB half's.
-In the behavioural model of `tests/test_trim.py` an LSB half 0.22 LSB light takes bit 9's search
-to 31 half counts and a count of 16, outside the pins. With the new bridge the nominal error is
-about 0.03 LSB and the bridge's own mismatch about 0.07 LSB sigma, so this sits near three sigma.
-It is not changed this round.
+**The search itself ran away past half a packet of LSB-half error.** Each bit was searched with
+the rounded counts of the bits below it written, and an LSB-half error doubled along them. In
+the behavioural model of `tests/test_trim.py` an LSB half 0.22 LSB light took bit 9's search to
+31 half counts and a count of 16, outside the pins. This round left it, judging the risk from
+the nominal error at tt, 0.03 LSB. That judgement was wrong: at ss_cold the LSB half is already
+about 0.1 LSB light and the packet is the smallest of the three corners, so an ordinary bridge
+mismatch of about 0.1 LSB more starts the chain. The section on trims that stopped, below, has
+the rates and the fix.
 
 **The sequencer's self-check assumed two sampling cycles.** After the merge the self-checking
 bench reported 1680 failures: its rules (`dansar/sequencer.py`) still switched to S1 in cycle 3,
@@ -654,3 +656,42 @@ reference) has not been looked into yet.
 model bench on this round's tree, outside CI) gave a worst residual of 0.340 LSB, SNDR 59.13 dB
 and SFDR 73.40 dB over 20 seeds and four held points, against 0.357 LSB, 59.13 dB and 72.58 dB
 on the tree of the round before.
+
+## Trims that stopped on a light LSB half (this round)
+
+**The trim stopped on dies with an LSB half light by more than half a packet.** At ss_cold
+(the smallest unit packet of the three corners, 0.394 LSB in the ci_packet bench of run A of the
+datasheet, and an LSB half about 0.1 LSB light nominally) the model bench, run with a new figure that trims seeds 1 to 200 without noise
+(`signoff sim signoff/dansar.toml model` at each corner, block parameters from the schematic
+with the extracted core), stopped on seed 166 with `bit 9: count 16 (window centre 31 half
+counts) is outside -16..15`, and on none at tt and ff_hot. Seeds 1 to 20, which the model's
+other rows use, all trimmed, which is why those rows passed. New cases in `tests/test_trim.py`
+(LSB half 0.2 and 0.3 LSB light at a 0.36 LSB packet, two offsets) stopped the same way, while
+the joint choice, had it been reached, would have picked counts near zero. The searched counts
+were written one bit at a time, so the range check of each bit ended the trim before the joint
+choice.
+
+**Fix: search with zero counts, choose afterwards.** Both modes fire counts by the same
+accumulation rule, so the flip centre of a bit searched with every count at zero and the counts
+written later add linearly, and a bit's relative residual is its centre less its count plus the
+counts of the smaller bits. The procedure now searches all five bits with zero counts on the pins
+and writes the five counts once, after the joint choice. The counts that the old procedure would
+have written (the chained counts) are worked out from the centres and offered to the choice as
+before, so wherever the old procedure finished the new one picks the same counts. A die stops
+only when no counts within the pins keep every estimated relative residual within 1.35 counts,
+which is 0.5 LSB at the plan's smallest packet of 0.37 LSB. Where the chained counts leave the
+pins, the choice moves the need to the bits around the one out of range: a bit-8 error of
+8 LSB (17.8 counts) trims with every residual within 0.45 LSB and the DC codes within 1 LSB in
+the test model, where it stopped before.
+
+**Runs after the fix.** The model bench at the three corners (same settings as above): no trim
+of seeds 1 to 200 stops, and the largest residual over them is 0.410, 0.383 and 0.414 LSB. The
+noiseless counts of seeds 1 to 20 and with them the SNDR and SFDR rows are unchanged (59.40,
+59.86 and 58.75 dB; 73.20, 73.46 and 72.87 dB). The residual of the trim with noise moved from
+0.395, 0.359 and 0.416 LSB to 0.395, 0.466 and 0.416 LSB, because the noise draws now fall on a
+different sequence of measurements. In scratch runs of the same model over seeds 1 to 200, 2, 2
+and 4 of the trims with noise at tt, ss_cold and ff_hot end above 0.5 LSB, against 3, 1 and 1
+with the old procedure, and the DC code error with the offset removed stays within 1, 2 and
+1 LSB with either procedure. The model's trims take 39.6 measurements on average at tt (at most
+46) against 41.0 (at most 57) before.
+
