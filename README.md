@@ -42,7 +42,7 @@ estimated wire loads.
 ## Results
 
 These figures come from the CI run of this round (`bash .ci/run` in a fresh clone with an
-empty HOME on commit 8167be0, `signoff run` on every configuration). In `signoff/dansar.toml`
+empty HOME on commit c2c6f15, `signoff run` on every configuration). In `signoff/dansar.toml`
 the bridge, ci_bias and the ci-cell array are their extracted layouts, and the sampler, CDAC,
 ci_drive and comparator are schematics with estimated wire loads. The model's figures come from
 its bench in the same run (block parameters from the same netlists at each corner), and the
@@ -71,18 +71,18 @@ logic's from their benches at tt. The last column gives the bench that made the 
 | SNDR after trim, model, worst of 20 seeds, near-Nyquist sine at -0.5 dBFS | at least 57 dB | 59.40 dB | 59.86 dB | 58.75 dB | model |
 | SFDR after trim, model, same seeds | at least 66 dB (72 stretch) | 73.20 dB | 73.46 dB | 72.87 dB | model |
 | SNDR and SFDR untrimmed, model, same seeds | reported | 59.31, 71.06 dB | 59.78, 71.14 dB | 58.66, 71.31 dB | model |
-| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.395 | 0.359 | 0.416 | model |
+| Residual after a trim with noise on, model, majority of three | at most 0.5 LSB (own row) | 0.395 | 0.466 | 0.416 | model |
+| Trims that stop, model, seeds 1 to 200 without noise | at most 0 (own row) | 0 | 0 | 0 | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | | sequencer (RTL, Icarus) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | reset_x (RTL, Icarus) |
 | Flow violations; worst slack at the slow and fast corners, 5 % derate | 0; at least 0 ns | 0; 0.569 and 0.157 ns | | | flow (routed sky130hd layout, OpenRCX) |
 
-Every trim run of this round trims and converts: ci_bias now has a static start-up path, so it
-starts in the converter decks with the supply already up, where before it stayed stopped at
-ss_cold, ff_hot and on samples 1 and 2. The bridge was resized for the new LSB-side reset and the
-trim procedure now splits the weight errors between the MSB bits and the LSB half before it
-chooses the counts (`doc/design_notes.md`, "LSB half, bridge and the choice of counts"). The
-same start-up makes the ci-cells fire in the mid-scale runs for the first time, and with them the
-rippled codes spread by 0.83 LSB at ff_hot. The offset taken before trim is the flip of the
+Every trim run trims and converts. ci_bias has a static start-up path, so it starts in the
+converter decks with the supply already up. The trim procedure searches every bit with zero
+counts on the pins and then chooses the five counts together, with the weight errors split
+between the MSB bits and the LSB half (design notes, "LSB half, bridge and the choice of counts"
+and "Trims that stopped on a light LSB half"). With the ci-cells firing in the mid-scale runs,
+the rippled codes spread by 0.83 LSB at ff_hot. The offset taken before trim is the flip of the
 offset search (cal_bit = 7), printed by the trim bench in half counts (`offset_half_counts`) and
 in input LSB (`offset_lsb`). It contains the comparator's own offset and any systematic charge
 of the trim frame, and the codes of a conversion carry it in full. Unmet rows, and every part
@@ -116,30 +116,33 @@ the pending list.
 ## Bench run times
 
 Wall-clock times of one run each, from the CI run of this round (`bash .ci/run` in a fresh
-clone with an empty HOME on commit 8167be0, on this project's machine: 8 cores of an Intel Xeon
-at 2.0 GHz, `signoff run -j 10`, every ngspice run on one thread). They are recorded figures,
+clone with an empty HOME on commit c2c6f15, on this session's machine: 8 cores of an AMD EPYC
+at 2.45 GHz, `signoff run -j 10`, every ngspice run on one thread). They are recorded figures,
 not timed tests.
 
 | Bench | Time a run | Runs |
 |---|---|---|
-| trim | 85.9 to 88.8 minutes (181 to 188 us simulated) | 7 (three corners, four mismatch samples) |
-| midscale | 49.3 to 49.5 minutes | 3 |
-| flow | 13.1 minutes (two threads) | 1 |
-| model | 4.6 to 4.8 minutes (two ngspice runs at a time) | 3 |
-| ci_packet | 3.4 to 4.2 minutes | 7 (three corners, four mismatch samples) |
-| comparator_check | 3.6 minutes | 3 |
-| bias_loop | 3.2 to 3.5 minutes | 3 |
-| kick | 2.7 to 2.9 minutes | 3 |
-| sampler | 1.4 to 1.6 minutes | 4 |
-| startup, startup_held, comparator_noise, comparator_offset, sequencer, reset_x | under 30 s | 3, 3, 3, 20, 1, 1 |
+| trim | 39.8 to 42.9 minutes (181 to 188 us simulated) | 7 (three corners, four mismatch samples) |
+| midscale | 22.2 to 23.0 minutes | 3 |
+| flow | 6.6 minutes (two threads) | 1 |
+| model | 2.9 to 3.0 minutes (two ngspice runs at a time) | 3 |
+| comparator_check | 1.6 to 2.2 minutes | 3 |
+| ci_packet | 1.2 to 2.1 minutes | 7 (three corners, four mismatch samples) |
+| bias_loop | 1.3 to 1.6 minutes | 3 |
+| kick | 1.1 to 1.3 minutes | 3 |
+| sampler | 0.4 to 0.5 minutes | 4 |
+| startup, startup_held, comparator_noise, comparator_offset, sequencer, reset_x | under 15 s | 3, 3, 3, 20, 1, 1 |
 
-The whole CI run took 96.0 minutes and 695 CPU-minutes. The converter's sign-off ran ten
+The whole CI run took 45.8 minutes and 331 CPU-minutes (user and system time), and the
+converter's runs add up to 401 minutes of wall time. The converter's sign-off ran ten
 simulations at a time on the eight cores, so that its seven trim runs and three mid-scale runs,
-the long ones, all start at once; its two planted faults took 2.3 minutes after them. The trim
-and mid-scale runs simulate the whole converter at about 28 s (trim) and 32 s (mid-scale) of
-wall time a simulated microsecond with the machine full. The longest run misses the plan's
-15 minutes by about six times, and the sum of all runs misses its 180 CPU-minutes by nearly
-four times (`signoff/pending`, ci_time_budget). The dithered ripple rows run outside CI
+the long ones, all start at once; its two planted faults took 1.1 minutes after them. The trim
+and mid-scale runs simulate the whole converter at about 13.5 s (trim) and 14.7 s (mid-scale) of
+wall time a simulated microsecond with the machine full. The CI run of the round before took
+96.0 minutes on an 8-core Intel Xeon at 2.0 GHz with the same runs, so a machine two to three
+times slower than this one would take 90 to 140 minutes. The longest run misses the plan's
+15 minutes by about three times, and the sum of all runs misses its 180 CPU-minutes by about
+two times (`signoff/pending`, ci_time_budget). The dithered ripple rows run outside CI
 (`make dither`).
 
 ## Pins

@@ -20,8 +20,8 @@ Every figure below names its corner and the run that made it, and says what was 
 | model | the Python model of the converter (`dansar/model.py`), with parameters from block runs at the same corner |
 | RTL, routed layout | the sequencer in Icarus, and its layout from the stock OpenROAD flow with OpenRCX parasitics |
 
-Run A is `bash .ci/run` in a fresh clone with an empty HOME on commit 8167be0 (2026-12-21,
-8-core 2.0 GHz Xeon). Later commits change no circuit or bench. Corners
+Run A is `bash .ci/run` in a fresh clone with an empty HOME on commit c2c6f15 (2026-12-21,
+8-core 2.45 GHz AMD EPYC). Later commits change no circuit or bench. Corners
 are tt (typical, 27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V) and ff_hot (fast, 85 C, 1.98 V);
 mismatch samples 1 to 4 are the kit's fixed mismatch draws at tt.
 
@@ -86,8 +86,8 @@ In production:
    search reaches the end of cal_count, or if no counts within -16 to 15 keep every estimated
    residual within 1.35 counts (0.5 LSB at a 0.37 LSB packet).
 
-A trim takes about 45 measurements of 3 to 6 clock cycles, about 0.1 ms on silicon. The chip
-holds the counts on the trim pins; a silicon-proven fuse map for them is later work.
+A trim takes 42 to 46 measurements of 3 to 6 clock cycles (run A), about 0.1 ms on silicon.
+The chip holds the counts on the trim pins; a silicon-proven fuse map for them is later work.
 
 ## Offsets taken before trim
 
@@ -146,7 +146,8 @@ plates with the parasitic matrix of an AC run of the real blocks, the comparator
 noise, and the ci packets of each group and side from a block run of the drawn array. It runs
 the same trim procedure through the same two functions as the transistors. Its bench takes the
 block runs at each corner, trims 20 fixed mismatch seeds and converts a coherent sine at
--0.5 dBFS near Nyquist (4096 points).
+-0.5 dBFS near Nyquist (4096 points). It also trims seeds 1 to 200 without noise and counts the
+trims that stop with an error.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
@@ -154,7 +155,8 @@ block runs at each corner, trims 20 fixed mismatch seeds and converts a coherent
 | SFDR after trim, worst of 20 seeds | at least 66 dB (72 dB stretch) | 73.20 dB | 73.46 dB | 72.87 dB | model, run A |
 | SNDR untrimmed, same seeds | reported | 59.31 dB | 59.78 dB | 58.66 dB | model, run A |
 | SFDR untrimmed, same seeds | reported | 71.06 dB | 71.14 dB | 71.31 dB | model, run A |
-| Residual after a trim with noise on, majority of three decisions | at most 0.5 LSB | 0.395 LSB | 0.359 LSB | 0.416 LSB | model, run A |
+| Residual after a trim with noise on, majority of three decisions | at most 0.5 LSB | 0.395 LSB | 0.466 LSB | 0.416 LSB | model, run A |
+| Trims that stop, seeds 1 to 200 without noise | 0 | 0 | 0 | 0 | model, run A |
 | Comparator noise used, estimate from .noise | | 181 uV | 151 uV | 225 uV | schematic, run A |
 
 The SNDR is set by noise, not by the bit weights: the comparator's 150 to 225 uV and the
@@ -198,7 +200,7 @@ These rows are open in `signoff/pending`, each with its cause. In short:
   (ff, 85 C, high resistors and capacitors), and at ff, 85 C, 1.62 V with low resistors and
   capacitors ci_bias can sit in a low state from the operating point.
 - The CI budget of the plan (15 minutes for the longest run, 180 CPU-minutes in all) is missed:
-  the trim runs took 86 to 89 minutes in run A.
+  the trim runs took 40 to 43 minutes in run A.
 
 ## Layout
 

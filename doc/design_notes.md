@@ -691,7 +691,12 @@ noiseless counts of seeds 1 to 20 and with them the SNDR and SFDR rows are uncha
 0.395, 0.359 and 0.416 LSB to 0.395, 0.466 and 0.416 LSB, because the noise draws now fall on a
 different sequence of measurements. In scratch runs of the same model over seeds 1 to 200, 2, 2
 and 4 of the trims with noise at tt, ss_cold and ff_hot end above 0.5 LSB, against 3, 1 and 1
-with the old procedure, and the DC code error with the offset removed stays within 1, 2 and
-1 LSB with either procedure. The model's trims take 39.6 measurements on average at tt (at most
-46) against 41.0 (at most 57) before.
+with the old procedure, and the DC code error with the offset removed stays within 1, 2 and 1
+LSB with either procedure. The model's trims take 39.6 measurements on average at tt (at most
+46) against 41.0 (at most 57) before. On transistors (CI run on commit c2c6f15, schematic with
+the extracted core) the seven trim runs chose zero counts everywhere but bit 9 of sample 1 (-1)
+and gave the same residuals as the CI run of the round before (0.037, 0.128 and 0.060 LSB at tt,
+ss_cold and ff_hot; 0.238, 0.265, 0.192 and 0.174 LSB on samples 1 to 4) and DC code errors (1
+LSB at the three corners; 1, 2, 2 and 1 LSB on the samples), with 42 to 46 trim measurements a
+run.
 
