@@ -659,30 +659,38 @@ on the tree of the round before.
 
 ## Trims that stopped on a light LSB half (this round)
 
-**The trim stopped on dies with an LSB half light by more than half a packet.** At ss_cold
-(the smallest unit packet of the three corners, 0.394 LSB in the ci_packet bench of run A of the
-datasheet, and an LSB half about 0.1 LSB light nominally) the model bench, run with a new figure that trims seeds 1 to 200 without noise
-(`signoff sim signoff/dansar.toml model` at each corner, block parameters from the schematic
-with the extracted core), stopped on seed 166 with `bit 9: count 16 (window centre 31 half
-counts) is outside -16..15`, and on none at tt and ff_hot. Seeds 1 to 20, which the model's
-other rows use, all trimmed, which is why those rows passed. New cases in `tests/test_trim.py`
-(LSB half 0.2 and 0.3 LSB light at a 0.36 LSB packet, two offsets) stopped the same way, while
-the joint choice, had it been reached, would have picked counts near zero. The searched counts
-were written one bit at a time, so the range check of each bit ended the trim before the joint
-choice.
+**The trim stopped on dies with an LSB half light by more than half a packet.** At ss_cold (the
+smallest unit packet of the three corners, 0.394 LSB in the ci_packet bench of run A of the
+datasheet, and an LSB half about 0.1 LSB light nominally) the model bench, run with a new figure
+that trims seeds 1 to 200 without noise (`signoff sim signoff/dansar.toml model` at each corner,
+block parameters from the schematic with the extracted core), stopped on seed 166 with `bit 9:
+count 16 (window centre 31 half counts) is outside -16..15`, and on none at tt and ff_hot. Seeds
+1 to 20, which the model's other rows use, all trimmed, which is why those rows passed. New
+cases in `tests/test_trim.py` (LSB half 0.2 and 0.3 LSB light at a 0.36 LSB packet, two offsets)
+stopped the same way, while the joint choice, had it been reached, would have picked counts near
+zero. The searched counts were written one bit at a time, so the range check of each bit ended
+the trim before the joint choice.
 
 **Fix: search with zero counts, choose afterwards.** Both modes fire counts by the same
 accumulation rule, so the flip centre of a bit searched with every count at zero and the counts
 written later add linearly, and a bit's relative residual is its centre less its count plus the
-counts of the smaller bits. The procedure now searches all five bits with zero counts on the pins
-and writes the five counts once, after the joint choice. The counts that the old procedure would
-have written (the chained counts) are worked out from the centres and offered to the choice as
-before, so wherever the old procedure finished the new one picks the same counts. A die stops
-only when no counts within the pins keep every estimated relative residual within 1.35 counts,
-which is 0.5 LSB at the plan's smallest packet of 0.37 LSB. Where the chained counts leave the
-pins, the choice moves the need to the bits around the one out of range: a bit-8 error of
-8 LSB (17.8 counts) trims with every residual within 0.45 LSB and the DC codes within 1 LSB in
-the test model, where it stopped before.
+counts of the smaller bits. The procedure now searches all five bits with zero counts on the
+pins and writes the five counts once, after the joint choice. The counts that the old procedure
+would have written (the chained counts) are worked out from the centres and offered to the
+choice as before, so from the same centres the new procedure picks the counts that the old one
+did wherever the old one finished. A die stops only when no counts within the pins keep every
+estimated relative residual within 1.35 counts, which is 0.5 LSB at the plan's smallest packet
+of 0.37 LSB. Where the chained counts leave the pins, the choice moves the need to the bits
+around the one out of range: a bit-8 error of 8 LSB (17.8 counts) trims with every residual
+within 0.45 LSB and the DC codes within 1 LSB in the test model, where it stopped before.
+
+**Open after the fix.** A review of the change (Z-1 to Z-5 in the design review) found that the
+joint choice puts its 0.75-count bound on the relative residual ahead of the code error, so at a
+0.37 LSB packet a bit just over the bound forces counts that grow up the chain (6.8 % of the
+reviewer's dies above 2 LSB of DC error), and that the bound lets a residual reach one count,
+0.55 LSB at a 0.55 LSB packet. Both belong to the choice of the rounds before and are not
+changed here. In the model bench's own dies the DC error with the offset removed stays within 2
+LSB (see below).
 
 **Runs after the fix.** The model bench at the three corners (same settings as above): no trim
 of seeds 1 to 200 stops, and the largest residual over them is 0.410, 0.383 and 0.414 LSB. The
@@ -698,5 +706,5 @@ the extracted core) the seven trim runs chose zero counts everywhere but bit 9 o
 and gave the same residuals as the CI run of the round before (0.037, 0.128 and 0.060 LSB at tt,
 ss_cold and ff_hot; 0.238, 0.265, 0.192 and 0.174 LSB on samples 1 to 4) and DC code errors (1
 LSB at the three corners; 1, 2, 2 and 1 LSB on the samples), with 42 to 46 trim measurements a
-run.
-
+run. `make model-held` on this tree (model, outside CI) gives the same held figures as before:
+0.340 LSB, 59.13 dB and 73.40 dB.
