@@ -680,9 +680,14 @@ would have written (the chained counts) are worked out from the centres and offe
 choice as before, so from the same centres the new procedure picks the counts that the old one
 did wherever the old one finished. A die stops only when no counts within the pins keep every
 estimated relative residual within 1.35 counts, which is 0.5 LSB at the plan's smallest packet
-of 0.37 LSB. Where the chained counts leave the pins, the choice moves the need to the bits
-around the one out of range: a bit-8 error of 8 LSB (17.8 counts) trims with every residual
-within 0.45 LSB and the DC codes within 1 LSB in the test model, where it stopped before.
+of 0.37 LSB. A first version stopped whenever no choice kept the estimated relative residual
+within the joint choice's 0.75-count bound, and that stopped the case of an LSB half 0.3 LSB
+light at a 0.36 LSB packet with an offset of -1.9 LSB (every centre near one count), although
+zero counts leave about 0.3 LSB there. The stop therefore sits at 1.35 counts, where no packet
+of the plan meets the 0.5 LSB row. Where the chained counts leave the pins, the choice moves the
+need to the bits around the one out of range: a bit-8 error of 8 LSB (17.8 counts) trims with
+every residual within 0.45 LSB and the DC codes within 1 LSB in the test model, where it stopped
+before.
 
 **Open after the fix.** A review of the change (Z-1 to Z-5 in the design review) found that the
 joint choice puts its 0.75-count bound on the relative residual ahead of the code error, so at a
